@@ -155,8 +155,110 @@ proc actank::bench::_flat {subs lines prefix map outv} {
     }
 }
 
+# ---------------------------------------------------------------------------------------------
+# Views. A bench deck is built from xschem/tb_tran.sch, whose DUT is one instance `xtile ... tile`
+# (the schematic tile). view_swap turns such a deck into the same bench on the EXTRACTED tile:
+#   DECKTEXT  the deck text (any part that holds the `xtile` line; .control may or may not be there)
+#   SIMNET    the extracted simulation netlist (`./actank vco` writes DIR/actank_tile.sim.spice:
+#             `.subckt actank_tile_rc VDD VSS OUTP OUTN VTUNE VN_BIAS VP_BIAS IBIAS B0 B1 B2`, tile.sch's
+#             port order, plus its own transformer model subckt)
+#   SUB       the extracted subckt name (default actank_tile_rc)
+# Returns the new text: SIMNET's text (its .end dropped) is inserted just before the instance, the
+# instance's model `tile` becomes SUB (same nets, same order: the port counts are checked), every
+# subckt of DECKTEXT that SIMNET defines too (actank_xfmr) is dropped so the extracted netlist's own
+# definitions are the only ones, and every `.save` line is dropped: device terminals differ in the
+# extracted view, so the caller re-derives its .save list from the swapped deck (write_devices).
+# Exactly one `xtile` instance of subckt `tile` must exist, else an error.
+# MERGE 1: identical parallel kit devices of SIMNET (same nets, same parameters: the fingers Magic
+# extracts one by one) become one instance with m=N (merge_parallel) -- the same equations, ~3x faster
+# (tt short transient: 757 -> 190 devices, 153 s -> 47 s, f/I/swing equal to 4 digits). Keep MERGE 0
+# for mismatch corners (*_mm): each finger there draws its own mismatch, as in the layout.
+# Used by deck_head (view "extracted": tran/tune/mc benches) and the tank-AC bench.
+proc actank::bench::view_swap {decktext simnet {sub actank_tile_rc} {merge 0}} {
+    if {![file readable $simnet]} { error "view_swap: extracted netlist $simnet not readable (run ./actank vco)" }
+    set f [open $simnet]; set sim [read $f]; close $f
+    if {$merge} { set sim [merge_parallel $sim] }
+    regsub -all {\n\.end\s*(\n|$)} "\n$sim\n" "\n" sim
+    set sim [string trim $sim \n]
+    if {![regexp -nocase -line "^\\.subckt\\s+$sub\\s+(.*)\$" $sim -> pins]} { error "view_swap: no .subckt $sub in $simnet" }
+    set pins [lmap p [regexp -all -inline {\S+} $pins] {if {[string match *=* $p]} continue; set p}]
+    set simsubs [lmap n [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $sim] {
+        if {[string match -nocase .subckt* $n]} continue; string tolower $n }]
+    set n 0; set o {}; set skip ""
+    set lines [split $decktext \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {$skip ne ""} {
+            if {[regexp -nocase {^\.ends\M} $line]} { set skip "" }
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> nm] && [string tolower $nm] in $simsubs} { set skip $nm; continue }
+        if {[regexp -nocase {^xtile\s} $line]} {
+            if {[string index [lindex $lines [expr {$i+1}]] 0] eq "+"} { error "view_swap: continued tile instance line: $line" }
+            set w [regexp -all -inline {\S+} $line]
+            if {[lindex $w end] ne "tile"} { error "view_swap: tile instance is not of subckt 'tile': $line" }
+            if {[llength $w] - 2 != [llength $pins]} { error "view_swap: tile instance has [expr {[llength $w]-2}] nets, $sub has [llength $pins] ports" }
+            append o "* extracted tile ($simnet)\n$sim\n[join [lreplace $w end end $sub] { }]\n"
+            incr n; continue
+        }
+        if {[string match -nocase .save* $line]} continue
+        append o $line\n
+    }
+    if {$skip ne ""} { error "view_swap: .subckt $skip without .ends in the deck" }
+    if {$n != 1} { error "view_swap: found $n tile instances in the bench deck" }
+    return [string range $o 0 end-1]
+}
+
+# merge identical parallel kit devices of a netlist text: X lines of a sky130_fd_pr__* model with the
+# same nets and parameters (and no m= of their own) inside one subckt become the first of them with m=N.
+# Continuation lines are joined first. Returns the text.
+proc actank::bench::merge_parallel {text} {
+    regsub -all {\n\+} $text " " text
+    set out {}; set cnt [dict create]; set first [dict create]; set order {}
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        set k [string tolower [lindex $w 0]]
+        if {$k in {.subckt .ends}} {
+            foreach key $order {
+                set l [dict get $first $key]
+                if {[dict get $cnt $key] > 1} { append l " m=[dict get $cnt $key]" }
+                append out $l\n
+            }
+            set cnt [dict create]; set first [dict create]; set order {}
+        } elseif {[string match x* $k] && [llength [lsearch -all -inline -glob $w sky130_fd_pr__*]] == 1 \
+                && ![llength [lsearch -all -inline -nocase -glob $w m=*]]} {
+            set key [join [lrange $w 1 end] " "]
+            if {[dict exists $cnt $key]} { dict incr cnt $key } else { dict set cnt $key 1; dict set first $key $line; lappend order $key }
+            continue
+        }
+        append out $line\n
+    }
+    foreach key $order {
+        set l [dict get $first $key]
+        if {[dict get $cnt $key] > 1} { append l " m=[dict get $cnt $key]" }
+        append out $l\n
+    }
+    return [string range $out 0 end-1]
+}
+
+# the design dict for VIEW (schematic | extracted): sets d's `view`; the extracted view needs the
+# extracted netlist in d's `simnet` (path; relative paths are taken from the repo root).
+proc actank::bench::view_design {d view} {
+    switch -- $view {
+        schematic { dict set d view schematic }
+        extracted {
+            if {![dict exists $d simnet] || [dict get $d simnet] eq ""} { error "view extracted: the design dict has no simnet (extracted netlist path)" }
+            dict set d simnet [file normalize [file join [root] [dict get $d simnet]]]
+            dict set d view extracted
+        }
+        default { error "unknown view '$view' (schematic or extracted)" }
+    }
+    return $d
+}
+
 # The deck up to (not including) the control section: header, models, corner, seed, parameters,
-# transformer and bank subckts, the xschem netlist of SCH. Returns {text netfile}.
+# transformer and bank subckts, the xschem netlist of SCH; with d's view "extracted" (view_design) the
+# tile instance is swapped for the extracted netlist (view_swap). Returns the text.
 proc actank::bench::deck_head {d corner sch outdir what} {
     file mkdir $outdir
     set net [netlist $sch $outdir [file rootname $sch].net.spice]
@@ -177,6 +279,12 @@ proc actank::bench::deck_head {d corner sch outdir what} {
     append deck ".param [join $bl] ikick=100u\n"
     foreach p [dev_params] { append deck ".param d_$p=[dict get $d $p]\n" }
     append deck $xt $bt $body
+    # view extracted (view_design): the same bench on the extracted tile
+    if {[dict exists $d view] && [dict get $d view] eq "extracted"} {
+        # parallel fingers merged (m=N) except at mismatch corners, where each finger has its own draw
+        set merge [expr {![string match *_mm $corner] && $corner ne "mc"}]
+        set deck "* view extracted: [dict get $d simnet] (parallel fingers merged: $merge)\n[view_swap $deck [dict get $d simnet] actank_tile_rc $merge]\n"
+    }
     return $deck
 }
 
@@ -343,35 +451,75 @@ proc actank::bench::tran_measure {dir form vdd} {
 
 # One transient start-up bench per corner, in parallel. CORNERS: list of corner names (optionally
 # corner:temp). TAG names the run (build/bench/TAG_corner, build/measures/tran_TAG_corner.meas).
-# Returns dict corner -> measures.
+# VIEW schematic | extracted (view_design: d's simnet is the extracted netlist). Returns dict corner -> measures.
 proc actank::bench::tran {d corners form {over {}} {tag sch} {view schematic}} {
-    set decks {}; set map [dict create]
+    set runs {}
     foreach c $corners {
         lassign [split $c :] corner temp
         set o $over
         if {$temp ne ""} { dict set o temp $temp }
-        set dir [file join [root] build bench ${tag}_[string map {: _} $c]]
+        lappend runs [list $c $corner $o $corner]
+    }
+    return [tran_runs $d $runs $form $tag $view]
+}
+
+# RUNS: list of {name corner over meascorner}: the transient deck of CORNER with design overrides OVER in
+# build/bench/TAG_<name>, measures build/measures/tran_TAG_<name>.meas written with corner MEASCORNER.
+# Returns dict name -> measures (an error if a run produced no waveform).
+proc actank::bench::tran_runs {d runs form tag view} {
+    set d [view_design $d $view]
+    set decks {}; set map [dict create]
+    foreach r $runs {
+        lassign $r name corner o mc
+        set dir [file join [root] build bench ${tag}_[string map {: _} $name]]
         file delete -force $dir
         set dk [tran_deck $d $corner $form $dir $o]
-        lappend decks $dk; dict set map $dk $c
+        lappend decks $dk; dict set map $dk $r
     }
     set rr [run_many $decks]
     set res [dict create]
-    dict for {dk r} $rr {
-        lassign $r rc log secs
-        set c [dict get $map $dk]
+    foreach dk $decks {
+        lassign [dict get $rr $dk] rc log secs
+        lassign [dict get $map $dk] c corner o mcorner
         set dir [file dirname $dk]
         if {$rc || ![file exists [file join $dir tran.raw]]} {
             set tail [expr {[file exists $log] ? [exec tail -n 5 $log] : ""}]
             error "ngspice failed for $c ($dk): $tail"
         }
-        set m [tran_measure $dir $form [dict get [dict merge $d $over] vdd]]
+        set m [tran_measure $dir $form [dict get [dict merge $d $o] vdd]]
         dict set m sim_s $secs
         dict set res $c $m
         set vals [tran_values $m]
         actank::meas_write [file join [root] build measures tran_${tag}_[string map {: _} $c].meas] \
-            $view [lindex [split $c :] 0] 0 $vals
+            $view $mcorner 0 $vals
     }
+    return $res
+}
+
+# Extended corners (reported, never gating the spec): the transient bench at the process corners sf/fs,
+# tt at -40 and 125 C, and tt at VDD -10 % / +10 % (1.62 / 1.98 V). Measures are written with the corner
+# name "ext:<name>" (actank::meas_is_extended): ./actank check and the datasheet list them apart and do
+# not count them as failures. Returns dict name -> measures.
+namespace eval actank::bench {
+    variable ext_corners {
+        sf      {sf {}}
+        fs      {fs {}}
+        tt_m40C {tt {temp -40}}
+        tt_125C {tt {temp 125}}
+        tt_1v62 {tt {vdd 1.62}}
+        tt_1v98 {tt {vdd 1.98}}
+    }
+}
+proc actank::bench::tran_ext {d form {tag sch} {view schematic} {names ""}} {
+    variable ext_corners
+    if {$names eq ""} { set names [dict keys $ext_corners] }
+    set runs [lmap n $names {
+        lassign [dict get $ext_corners $n] corner o
+        list ext_$n $corner $o ext:$n
+    }]
+    set r [tran_runs $d $runs $form $tag $view]
+    set res [dict create]
+    dict for {k m} $r { dict set res [string range $k 4 end] $m }
     return $res
 }
 
@@ -505,10 +653,11 @@ proc actank::bench::tune_figures {pts codes vts} {
         vdiff_min [tcl::mathfunc::min {*}[dict values $a]] kvco $kv]
 }
 
-# full tuning bench at CORNERS (form short|full); writes build/measures/tune_TAG_<corner>.meas and
+# full tuning bench at CORNERS (form short|full), VIEW schematic|extracted (view_design); writes build/measures/tune_TAG_<corner>.meas and
 # returns dict corner -> {figures... pts}
 proc actank::bench::tune {d corners form {tag sch} {view schematic}} {
     variable tune_forms
+    set d [view_design $d $view]
     set vts [dict get $tune_forms $form vts]
     set codes {}; for {set c 0} {$c < (1 << [dict get $d bits])} {incr c} { lappend codes $c }
     set points {}; foreach c $codes { foreach v $vts { lappend points [list $c $v] } }
@@ -562,6 +711,7 @@ namespace eval actank::bench {
 }
 proc actank::bench::mc {d nseeds form {tag sch} {view schematic}} {
     variable mc_seeds
+    set d [view_design $d $view]
     set seeds [lrange $mc_seeds 0 [expr {$nseeds-1}]]
     set cmax [expr {(1 << [dict get $d bits]) - 1}]
     set points [list [list 0 0.9] [list 0 1.8] [list $cmax 0] [list $cmax 0.9]]
