@@ -25,3 +25,16 @@ set f [open $d/ds.md]; fconfigure $f -encoding utf-8; set txt [read $f]; close $
 check ds_shows_fail     { regexp {\| i_supply \| schematic .*\*\*FAIL\*\* \| ff} $txt }
 lassign [cli datasheet --measures $d/none --out $d/ds2.md] rc out
 check ds_no_measures_rc2 { expr {$rc == 2} }
+# extracted view and extended corners: both views on the page, extended corners in their own table,
+# an extended value outside a limit is shown but not counted as a failure
+set d3 [file join $::T(build) ds_case_ext]
+file delete -force $d3
+actank::meas_write $d3/m/a.meas schematic tt 0 {f_osc 5.0 i_supply 2.4 vdiff_pk 1.1}
+actank::meas_write $d3/m/b.meas extracted tt 0 {f_osc 4.4 i_supply 2.7 vdiff_pk 0.8}
+actank::meas_write $d3/m/c.meas extracted ext:tt_125C 0 {f_osc 4.3 i_supply 3.2 vdiff_pk 0.7}
+lassign [cli datasheet --measures $d3/m --out $d3/ds.md] rc out
+set f [open $d3/ds.md]; fconfigure $f -encoding utf-8; set txt [read $f]; close $f
+check ds_both_views { expr {[regexp {\| vdiff_pk \| schematic \| ≥ 0.9 .*\| pass \|} $txt] && [regexp {\| vdiff_pk \| extracted \| ≥ 0.9 .*\*\*FAIL\*\* \| tt} $txt]} }
+check ds_extended_table { regexp {## Extended corners.*\| i_supply \| extracted \| ≤ 3.0 .*\| outside \| ext:tt_125C \(1\) \|} $txt }
+check ds_extended_run_marked { regexp {\| extracted \| ext:tt_125C \(extended\) \|} $txt }
+check ds_extended_not_counted { regexp {wrote .* \(1 failing} $out }

@@ -42,22 +42,39 @@ proc actank::ds::generate {mdir out plotdir} {
     # spec table
     lappend L "## Specification (worst over corners and mismatch seeds, per view)" ""
     lappend L "| row | view | limit | unit | brief's figure | worst | margin | result | worst at (runs) |" "|---|---|---|---|---|---|---|---|---|"
-    set nfail 0
-    foreach c $res {
+    set nfail [actank::check_nfail $res]
+    set ext [lmap c $res {expr {[dict get $c scope] eq "extended" ? $c : [continue]}}]
+    set gat [lmap c $res {expr {[dict get $c scope] eq "spec" ? $c : [continue]}}]
+    set row {c {
+        upvar rows rows
         set r [dict get $rows [dict get $c id]]
         set lim [switch -- [dict get $r kind] {min {string cat "≥ " [dict get $r limit]} max {string cat "≤ " [dict get $r limit]} range {string map {: " … "} [dict get $r limit]} true {string cat true}}]
-        if {![dict get $c pass]} { incr nfail }
-        lappend L [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s (%d) |" [dict get $c id] [dict get $c view] $lim [dict get $r unit] \
-            [dict get $r brief] [fmt [dict get $c worst]] [fmt [dict get $c margin]] [expr {[dict get $c pass] ? "pass" : "**FAIL**"}] \
-            [dict get $c where] [dict get $c n]]
-    }
-    set measured [lsort -unique [lmap c $res {dict get $c id}]]
+        set verdict [expr {[dict get $c pass] ? "pass" : ([dict get $c scope] eq "spec" ? "**FAIL**" : "outside")}]
+        format "| %s | %s | %s | %s | %s | %s | %s | %s | %s (%d) |" [dict get $c id] [dict get $c view] $lim [dict get $r unit] \
+            [dict get $r brief] [actank::ds::fmt [dict get $c worst]] [actank::ds::fmt [dict get $c margin]] $verdict \
+            [dict get $c where] [dict get $c n]
+    }}
+    foreach c $gat { lappend L [apply $row $c] }
+    set measured [lsort -unique [lmap c $gat {dict get $c id}]]
     set missing [lmap {id r} $rows {expr {$id in $measured ? [continue] : $id}}]
     lappend L "" "$nfail failing row/view results. Rows with no measure yet: [expr {[llength $missing] ? [join $missing {, }] : {none}}]." ""
+    if {[llength $ext]} {
+        lappend L "## Extended corners (reported against the limits, not gating)" "" \
+            "sf, fs, tt at −40 °C and 125 °C, tt at VDD 1.62 V and 1.98 V (±10 %): the transient bench, corner names \`ext:<name>\`." \
+            "A value outside a limit shows as *outside*; it does not count as a failure of the spec." ""
+        lappend L "| row | view | limit | unit | brief's figure | worst | margin | result | worst at (runs) |" "|---|---|---|---|---|---|---|---|---|"
+        foreach c $ext { lappend L [apply $row $c] }
+        lappend L ""
+    }
     # per-corner table of every figure (non-MC)
     set keys [lsort -unique [concat {*}[lmap m $ms {dict keys [dict get $m values]}]]]
     set keys [lmap k $keys {expr {[string match *_list $k] ? [continue] : $k}}]
-    lappend L "## Every run (corners; mismatch seeds summarised below)" ""
+    lappend L "## Every run (corners, per view; extended corners marked; mismatch seeds summarised below)" ""
+    # schematic first, then extracted, then the other views; gating corners before extended ones
+    set ms [lmap x [lsort -index 0 [lmap m $ms {
+        set v [dict get $m view]
+        list "[expr {[actank::meas_is_extended $m] ? 1 : 0}] [expr {$v eq "schematic" ? 0 : ($v eq "extracted" ? 1 : "2$v")}]" $m
+    }]] {lindex $x 1}]
     lappend L "| view | corner | [join $keys { | }] |" "|---|---|[string repeat ---| [llength $keys]]"
     set mc [dict create]
     foreach m $ms {
@@ -66,7 +83,9 @@ proc actank::ds::generate {mdir out plotdir} {
             continue
         }
         set cells [lmap k $keys {expr {[dict exists $m values $k] ? [fmt [dict get $m values $k]] : "–"}}]
-        lappend L "| [dict get $m view] | [dict get $m corner] | [join $cells { | }] |"
+        set cn [dict get $m corner]
+        if {[actank::meas_is_extended $m]} { set cn "$cn (extended)" }
+        lappend L "| [dict get $m view] | $cn | [join $cells { | }] |"
     }
     lappend L ""
     if {[dict size $mc]} {
