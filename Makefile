@@ -39,11 +39,17 @@ $(BUILD)/test/%.log: tests/%.tcl tests/lib.tcl FORCE
 	 mv $@.tmp $@; \
 	 echo "[$$(( $$(date +%s) - start )) s] $* : $$(grep -c '^PASS' $@) passed, $$(grep -c '^FAIL' $@) failed"
 
+# the schematic benches include the tank wiring model of the drawn tile (build/vco/actank_wiring.spice),
+# so the tile is built first (stage "vco", ~12 s)
 test: pydeps
-	@start=$$(date +%s); \
+	@mkdir -p $(BUILD); start=$$(date +%s); \
+	 set -o pipefail; $(MAKE) --no-print-directory vco > $(BUILD)/vco.log 2>&1 || { tail -20 $(BUILD)/vco.log; exit 1; }; \
+	 echo "[$$(( $$(date +%s) - start )) s] stage vco (tile + wiring model)"; \
 	 $(MAKE) --no-print-directory -j$(NPROC) -k $(LOGS); \
 	 echo "total wall time $$(( $$(date +%s) - start )) s"; \
-	 $(TCLSH) tests/summary.tcl $(LOGS)
+	 $(TCLSH) tests/summary.tcl $(LOGS); rc=$$?; \
+	 echo; echo "spec table (./actank check over build/measures, written by the tests above):"; \
+	 ./actank check; rc2=$$?; exit $$(( rc || rc2 ))
 
 FORCE:
 clean:

@@ -13,10 +13,10 @@ core-bench-full: | $(BUILD)
 	$(TCLSH) bench/run_tran.tcl --form full --corners "tt ss ff sf fs tt:-40 tt:125" --tag full
 ALL += core-netlist
 # the schematic benches (short forms: transient + tuning at tt/ss/ff, 5-seed MC) and the spec check
-bench: | $(BUILD)
+bench: vco | $(BUILD)
 	set -o pipefail; $(TCLSH) bench/run_bench.tcl --form short --seeds 5 | tee $(BUILD)/bench.txt
 	set -o pipefail; ./actank check | tee $(BUILD)/check.txt
 # full forms: 200 ns transients, 7 VTUNE points per code, 20 MC seeds
-bench-full: | $(BUILD)
+bench-full: vco | $(BUILD)
 	set -o pipefail; $(TCLSH) bench/run_bench.tcl --form full --seeds 20 | tee $(BUILD)/bench-full.txt
 	set -o pipefail; ./actank check | tee $(BUILD)/check-full.txt

@@ -2,8 +2,8 @@
 # Reported, never a pass mark. Outputs: build/measures/pn_<tag>_<corner>.meas/.tsv, runs in build/bench/pn_*.
 .PHONY: pn pn-full
 # short form (CI): 120 ns at tt, noise + floor + doubled-noise check (~3.5 CPU-min, 2.3 min wall)
-pn: | $(BUILD)
+pn: vco | $(BUILD)
 	./actank pn --form short --corners tt --double
 # full form: 2.02 us per run at tt ss ff (noise + floor; measured at tt: 22 CPU-min per run, 22.5 min wall)
-pn-full: | $(BUILD)
+pn-full: vco | $(BUILD)
 	./actank pn --form full --corners "tt ss ff" --tag full

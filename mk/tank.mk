@@ -4,6 +4,6 @@
 # The extracted view uses its own extraction in $(BUILD)/tank/vco (./actank vco --no-drc, ~10 s; no
 # layout.meas). About 40 s wall on 2 cores.
 .PHONY: tank
-tank: | $(BUILD)
+tank: vco | $(BUILD)
 	set -o pipefail; ./actank vco --design designs/vco5g.tcl --out $(BUILD)/tank/vco --no-drc --meas none > $(BUILD)/tank-vco.txt
 	set -o pipefail; $(TCLSH) bench/run_tank.tcl --simnet $(BUILD)/tank/vco/actank_tile.sim.spice | tee $(BUILD)/tank.txt

@@ -8,6 +8,7 @@ T {actank 5 GHz tile: core + transformer model + C_CM / C_DM banks} -400 -560 0 
 T {Banks: the bank compiler's 3-bit C_CM (xbcm) and C_DM (xbdm) subckts (./actank bank, written into the deck by lib/actank/bench.tcl);} -400 -520 0 0 0.25 0.25 {}
 T {CBCM1/2 (side to VSS) and CBDM (bridge) are the fixed part of the tank. Transformer: tile_xfmr_model} -400 -495 0 0 0.25 0.25 {}
 T {(.subckt actank_xfmr P N CT SUB written into the deck by lib/actank/bench.tcl).} -400 -470 0 0 0.25 0.25 {}
+T {xwire: tank wiring C of the drawn tile (.subckt actank_wiring, layout-derived: actank::tile::wiring_model; no LVS counterpart).} -400 -445 0 0 0.25 0.25 {}
 C {iopin.sym} -380 -420 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -380 -395 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -380 -370 0 0 {name=p3 lab=OUTP}
@@ -57,3 +58,13 @@ C {lab_pin.sym} 1480 40 0 1 {name=lxbdm3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 60 0 0 {name=lxbdm4 sig_type=std_logic lab=B0}
 C {lab_pin.sym} 1320 80 0 0 {name=lxbdm5 sig_type=std_logic lab=B1}
 C {lab_pin.sym} 1320 100 0 0 {name=lxbdm6 sig_type=std_logic lab=B2}
+C {tile_wiring_model.sym} 1700 0 0 0 {name=xwire model=actank_wiring}
+C {lab_pin.sym} 1620 0 0 0 {name=lw0 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1620 20 0 0 {name=lw1 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1620 40 0 0 {name=lw2 sig_type=std_logic lab=CT}
+C {lab_pin.sym} 1620 60 0 0 {name=lw3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 80 0 0 {name=lw4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 100 0 0 {name=lw5 sig_type=std_logic lab=VTUNE}
+C {lab_pin.sym} 1620 120 0 0 {name=lw6 sig_type=std_logic lab=VN_BIAS}
+C {lab_pin.sym} 1620 140 0 0 {name=lw7 sig_type=std_logic lab=VP_BIAS}
+C {lab_pin.sym} 1620 160 0 0 {name=lw8 sig_type=std_logic lab=IBIAS}

@@ -106,6 +106,17 @@ proc actank::bench::bank_text {d} {
     return [list $t bank-compiler]
 }
 
+# The tank wiring C of the drawn tile (.subckt actank_wiring, tile.sch's xwire): a layout-derived
+# model written by the tile build (actank::tile::wiring_model, `make vco` -> build/vco). The design
+# key `wiring` names another file. In the extracted view the tile subckt is replaced as a whole, so
+# this model is not used there (the extraction carries the same C).
+proc actank::bench::wiring_text {d} {
+    set fn [expr {[dict exists $d wiring] ? [dict get $d wiring] : [file join [root] build vco actank_wiring.spice]}]
+    if {![file exists $fn]} { error "bench: no tank wiring model $fn (build the tile first: make vco)" }
+    set f [open $fn]; set t [read $f]; close $f
+    return $t
+}
+
 # the bank code of a design dict: `code` (0 .. 2^bits-1), default the mid code 2^(bits-1)
 proc actank::bench::code_of {d} {
     if {[dict exists $d code]} { return [dict get $d code] }
@@ -278,7 +289,7 @@ proc actank::bench::deck_head {d corner sch outdir what} {
     for {set i 0} {$i < [dict get $d bits]} {incr i} { lappend bl "b$i=[expr {(($code >> $i) & 1) ? [dict get $d vdd] : 0}]" }
     append deck ".param [join $bl] ikick=100u\n"
     foreach p [dev_params] { append deck ".param d_$p=[dict get $d $p]\n" }
-    append deck $xt $bt $body
+    append deck $xt $bt [wiring_text $d] $body
     # view extracted (view_design): the same bench on the extracted tile
     if {[dict exists $d view] && [dict get $d view] eq "extracted"} {
         # parallel fingers merged (m=N) except at mismatch corners, where each finger has its own draw

@@ -22,6 +22,12 @@ namespace eval actank::core {
     variable wide {VDD VSS OUTP OUTN CT VTN}
     variable spine_w 1.2
     variable spine_pitch 1.8
+    # the tank nets: wider spines (series R of the tank path: the banks below the core reach the
+    # transformer above it through these spines) and a quiet spine between them (spine_order)
+    variable tank {OUTP OUTN}
+    variable tank_spine_w 3.0
+    variable tank_gap 5.0   ;# clearance each side of a tank spine (lateral met4 coupling ~ 1/gap)
+    variable spine_order {VDD OUTP VSS OUTN}
     variable wfmax 10.0     ;# widest finger drawn (um)
 }
 
@@ -359,6 +365,7 @@ proc actank::core::unit_gen {u} {
 #   units {{devname x y w h mir} ...}
 proc actank::core::layout {core} {
     variable gap; variable wide; variable spine_w; variable spine_pitch
+    variable tank; variable tank_spine_w; variable tank_gap; variable spine_order
     set rows [plan $core]
     set ports [dict get $core ports]
     # 1. place units row by row (top row first, y grows downward in the list; y computed later)
@@ -398,7 +405,11 @@ proc actank::core::layout {core} {
         lappend rowpins $pins
         set ns {}
         foreach pn $pins { if {[lindex $pn 0] ni $ns} { lappend ns [lindex $pn 0] } }
-        lappend chnets [lsort $ns]
+        # OUTP first and OUTN last in a channel: the tank nets never on adjacent tracks
+        set ns [lsort $ns]
+        if {"OUTP" in $ns} { set ns [concat OUTP [lsearch -all -inline -not -exact $ns OUTP]] }
+        if {"OUTN" in $ns} { set ns [concat [lsearch -all -inline -not -exact $ns OUTN] OUTN] }
+        lappend chnets $ns
     }
     # nets needing spines: in >1 channel, or ports
     set cnt [dict create]
@@ -426,8 +437,11 @@ proc actank::core::layout {core} {
         if {$n in $ports} { dict set sides $n {-1 1} } elseif {$e2 < 0} { dict set sides $n {-1} } elseif {$e1 > 0} { dict set sides $n {1} } else { dict set sides $n {-1 1} }
     }
     # order spines: ports first in port order (outermost), then the rest
+    # (spine_order first: OUTP and OUTN never run side by side -- measured 84 fF OUTP-OUTN in the
+    # core with adjacent spines and full-width tracks, 12.7 % frequency drop of the extracted tile)
     set sp {}
-    foreach p $ports { if {$p in $spn} { lappend sp $p } }
+    foreach p $spine_order { if {$p in $spn && $p in $ports} { lappend sp $p } }
+    foreach p $ports { if {$p in $spn && $p ni $sp} { lappend sp $p } }
     foreach n [lsort $spn] { if {$n ni $sp} { lappend sp $n } }
     # 3. y coordinates: bottom row at y = 0, channel above each row
     set trk_sp 0.5
@@ -457,13 +471,40 @@ proc actank::core::layout {core} {
     foreach pl $placed { foreach e $pl { lassign $e u x mir; set xmax [expr {max($xmax, abs($x), abs($x + [unit_w $u]))}] } }
     set xmax [expr {$xmax + 1.0}]
     set nsp [llength $sp]
-    set spx [dict create]
-    for {set k 0} {$k < $nsp} {incr k} {
-        # outermost = first
-        set c [expr {$xmax + 0.5 + $spine_w/2.0 + ($nsp - 1 - $k)*$spine_pitch}]
-        dict set spx [lindex $sp $k] $c
+    set spx [dict create]; set spw [dict create]
+    set xs [expr {$xmax + 0.5 - ($spine_pitch - $spine_w)/2.0}]
+    for {set k [expr {$nsp - 1}]} {$k >= 0} {incr k -1} {
+        # innermost first (outermost = first in sp); tank nets get the wide spine
+        set n [lindex $sp $k]
+        set w [expr {$n in $tank ? $tank_spine_w : $spine_w}]
+        set g [expr {$n in $tank ? $tank_gap/2.0 : ($spine_pitch - $spine_w)/2.0}]
+        set xs [expr {$xs + $g}]
+        dict set spx $n [expr {$xs + $w/2.0}]
+        dict set spw $n $w
+        set xs [expr {$xs + $w + $g}]
     }
-    set xedge [expr {$xmax + 0.5 + $nsp*$spine_pitch + 0.5}]
+    set xedge [expr {$xs + 0.5}]
+    # two-sided nets with no channel whose pins straddle the axis: the first channel carrying the
+    # net runs full width, so its two spines are joined inside the core
+    set fulltrk [dict create]
+    foreach n [dict keys $sides] {
+        if {[llength [dict get $sides $n]] != 2 || ![dict exists $spx $n]} continue
+        set first ""; set straddle 0
+        for {set i 0} {$i < $nrow} {incr i} {
+            set e1 ""; set e2 ""
+            foreach pn [lindex $rowpins $i] {
+                lassign $pn pnn a b
+                if {$pnn ne $n} continue
+                set c [expr {($a + $b)/2.0}]; set sw [expr {min(max($b - $a, 0.4), 1.2)}]
+                set sa [expr {$c - $sw/2.0}]; set sb [expr {$c + $sw/2.0}]
+                set e1 [expr {$e1 eq "" ? $sa : min($e1, $sa)}]; set e2 [expr {$e2 eq "" ? $sb : max($e2, $sb)}]
+            }
+            if {$e1 eq ""} continue
+            if {$first eq ""} { set first $i }
+            if {!($e2 < 0 || $e1 > 0)} { set straddle 1 }
+        }
+        if {!$straddle && $first ne ""} { dict set fulltrk $n $first }
+    }
     # 4. draw units, stubs, tracks
     set units {}
     set spy [dict create]
@@ -506,14 +547,23 @@ proc actank::core::layout {core} {
             lassign [dict get $ext $n] e1 e2
             if {[dict exists $spx $n]} {
                 set sx [dict get $spx $n]
+                set hw [expr {[dict get $spw $n]/2.0}]
                 set sd [dict get $sides $n]
+                # a two-sided net's track reaches only the spine(s) on the side(s) of this channel's
+                # pins (full width where its pins straddle the axis, or in the channel chosen to join
+                # the two spines inside the core: fulltrk)
+                if {[llength $sd] == 2 && !($e2 < 0 || $e1 > 0) || ([dict exists $fulltrk $n] && [dict get $fulltrk $n] == $i)} {
+                    set sd {-1 1}
+                } elseif {[llength $sd] == 2} {
+                    set sd [expr {$e2 < 0 ? -1 : 1}]
+                }
                 if {[llength $sd] == 2} {
-                    set e1 [expr {-$sx - $spine_w/2.0}]; set e2 [expr {$sx + $spine_w/2.0}]
+                    set e1 [expr {-$sx - $hw}]; set e2 [expr {$sx + $hw}]
                 } else {
-                    set e1 [expr {min($e1, $sd*$sx - $spine_w/2.0)}]; set e2 [expr {max($e2, $sd*$sx + $spine_w/2.0)}]
+                    set e1 [expr {min($e1, $sd*$sx - $hw)}]; set e2 [expr {max($e2, $sd*$sx + $hw)}]
                 }
                 foreach s [lmap k $sd {expr {$k*$sx}}] {
-                    lappend rs [list via3 [snap [expr {$s - $spine_w/2.0 + 0.1}]] [snap [expr {$tc - $tw/2.0 + 0.08}]] [snap [expr {$s + $spine_w/2.0 - 0.1}]] [snap [expr {$tc + $tw/2.0 - 0.08}]]]
+                    lappend rs [list via3 [snap [expr {$s - $hw + 0.1}]] [snap [expr {$tc - $tw/2.0 + 0.08}]] [snap [expr {$s + $hw - 0.1}]] [snap [expr {$tc + $tw/2.0 - 0.08}]]]
                 }
                 if {[dict exists $spy $n]} {
                     lassign [dict get $spy $n] s1 s2
@@ -529,15 +579,16 @@ proc actank::core::layout {core} {
         set sx [dict get $spx $n]
         lassign [dict get $spy $n] s1 s2
         if {$n in $ports} { set s1 0.0; set s2 $ycore }
+        set hw [expr {[dict get $spw $n]/2.0}]
         foreach s [lmap k [dict get $sides $n] {expr {$k*$sx}}] {
-            lappend rs [list m4 [snap [expr {$s - $spine_w/2.0}]] [snap $s1] [snap [expr {$s + $spine_w/2.0}]] [snap $s2]]
+            lappend rs [list m4 [snap [expr {$s - $hw}]] [snap $s1] [snap [expr {$s + $hw}]] [snap $s2]]
         }
         if {$n in $ports} {
-            lappend labels [list $n m4 [snap [expr {-$sx - $spine_w/2.0}]] [snap [expr {$ycore - 1.0}]] [snap [expr {-$sx + $spine_w/2.0}]] [snap $ycore]]
+            lappend labels [list $n m4 [snap [expr {-$sx - $hw}]] [snap [expr {$ycore - 1.0}]] [snap [expr {-$sx + $hw}]] [snap $ycore]]
         }
     }
     dict create rects $rs labels $labels bbox [list [snap [expr {-$xedge}]] 0 [snap $xedge] [snap $ycore]] \
-        units $units spines $spx ports $ports rows [llength $placed]
+        units $units spines $spx spine_w $spw ports $ports rows [llength $placed]
 }
 
 # ------------------------------------------------------------------ Magic side

@@ -348,6 +348,7 @@ proc actank::tile::build {d outdir {fault ""} {dodrc 1} {dorc 1} {cell actank_ti
     # simulation netlist: RC-extracted tile with the transformer's RLCK model between P / N / CT
     if {$dorc && [file exists [file join $outdir $cell.rc.spice]]} {
         dict set r rc_netlist [sim_netlist $outdir $cell $xc $f [dict get $TS ports]]
+        dict set r wiring [wiring_model $outdir $cell $TS]
         if {[catch {core_rc [file join $outdir core]} cr]} { dict set r core_rc [dict create error $cr] } else { dict set r core_rc $cr }
     }
     return $r
@@ -434,6 +435,7 @@ proc actank::tile::lvs_ref {cell TS corefile cmsp cmcell dmsp dmcell xsp xcell} 
             actank_bank_cm { append t "$name [join $ns { }] $cmcell\n"; lappend seen cm }
             actank_bank_dm { append t "$name [join $ns { }] $dmcell\n"; lappend seen dm }
             actank_xfmr { append t "$name [join [lrange $ns 0 [expr {$nx - 1}]] { }] $xcell\n"; lappend seen xfmr }
+            actank_wiring { }
             sky130_fd_pr__* { append t [join $w " "]\n }
             default { error "tile.sch: instance $name of '$model' has no layout counterpart" }
         }
@@ -595,4 +597,50 @@ proc actank::tile::sim_table {s} {
         append t \n [format "%-16s %12s %12s %9s" "$lbl ($u)" $a $b $dl]
     }
     return $t
+}
+
+# wiring_model OUTDIR CELL TS -> file: the tank wiring's capacitance, a model derived from the drawn
+# layout (as the transformer's RLCK model is from its geometry): every extracted C (flattened tile,
+# CELL.sim.spice, the transformer's loop bodies already removed) between OUTP or OUTN and a net that
+# tile.sch names (its ports and the centre tap CT), summed per pair, written as
+# `.subckt actank_wiring OUTP OUTN CT VSS VDD VTUNE VN_BIAS VP_BIAS IBIAS B0 ..` (tile.sch's
+# tile_wiring_model instance; LVS has no counterpart for it: it is the layout's own capacitance).
+# C from OUTP/OUTN to unnamed internal nodes (gate nets, bank bottom plates) stays in the
+# extracted view only. The deck head of every schematic bench includes it (lib/actank/bench.tcl).
+proc actank::tile::wiring_model {outdir cell TS} {
+    set info [readfile [file join $outdir $cell.sim.txt]]
+    set ct [dict get $info CT]
+    set ports [dict get $TS ports]
+    set pins {OUTP OUTN CT VDD VSS VTUNE VN_BIAS VP_BIAS IBIAS}
+    set sum [dict create]
+    set t [readfile [file join $outdir $cell.sim.spice]]
+    set in 0
+    foreach line [split $t \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string match -nocase ".subckt actank_tile_rc*" $line]} { set in 1; continue }
+        if {[string match -nocase ".ends*" $line]} { set in 0; continue }
+        if {!$in || [string toupper [string index [lindex $w 0] 0]] ne "C" || [llength $w] < 4} continue
+        lassign $w - a b v
+        if {$a eq $ct} { set a CT }
+        if {$b eq $ct} { set b CT }
+        if {$a ni $pins || $b ni $pins || $a eq $b} continue
+        if {$a ni {OUTP OUTN} && $b ni {OUTP OUTN}} continue
+        set k [lsort [list $a $b]]
+        dict set sum $k [expr {([dict exists $sum $k] ? [dict get $sum $k] : 0.0) + [actank::num $v]}]
+    }
+    set o "* actank_wiring -- tank wiring capacitance of the drawn tile $cell (Magic C extraction,\n"
+    append o "* flattened; summed per net pair; written by actank::tile::wiring_model). A layout-derived model.\n"
+    append o ".subckt actank_wiring [join $pins { }]\n"
+    set i 0; set tot [dict create OUTP 0.0 OUTN 0.0]
+    foreach k [lsort [dict keys $sum]] {
+        set c [dict get $sum $k]
+        if {$c < 0.1e-15} continue
+        append o "Cw[incr i] [join $k { }] [format %.4g $c]\n"
+        foreach n $k { if {[dict exists $tot $n]} { dict set tot $n [expr {[dict get $tot $n] + $c}] } }
+    }
+    append o ".ends actank_wiring\n"
+    append o "* total on OUTP [format %.1f [expr {[dict get $tot OUTP]*1e15}]] fF, on OUTN [format %.1f [expr {[dict get $tot OUTN]*1e15}]] fF\n"
+    set fn [file join $outdir actank_wiring.spice]
+    writefile $fn $o
+    return $fn
 }
