@@ -15,7 +15,8 @@ Makefile picks `/usr/bin/python3` (which has numpy) before `python3` on PATH (wh
 
 ## The two commands
     make        # builds the default 5 GHz design and every view that exists so far into build/
-    make test   # the CI check; ends with "N passed, N failed"
+    make test   # the CI check: builds the tile (stage vco), runs every tests/test_*.tcl in parallel
+                # with its wall time, ends with "N passed, N failed" and the spec table (./actank check)
 
 ## The command-line front
 `./actank` (tclsh) is a thin wrapper over the Tcl package in `lib/actank/` (the package lives in
@@ -92,6 +93,15 @@ Inside an interactive Magic or xschem session: `source lib/actank/actank.tcl`, t
    centre tap (C-only extraction: Magic's extresist segfaults on the flattened tile).
    `build/measures/layout.meas` holds area, DRC count and LVS result; `make vco-sim` runs the tt
    transient on the schematic and on the extracted tile side by side.
+   **Tank wiring model.** The build also writes `build/vco/actank_wiring.spice` (`.subckt
+   actank_wiring`, actank::tile::wiring_model): every extracted C between OUTP/OUTN and a net tile.sch
+   names (VSS, VDD, CT, VTUNE, the other side, the bias pins), summed per pair — a model derived from
+   the drawn layout, like the transformer's RLCK model. tile.sch instantiates it (`xwire`, no LVS
+   counterpart), so every schematic bench sees the tank wiring of the drawn tile (about 245 fF per
+   side); C to unnamed internal nodes (gate nets, bank bottom plates) stays in the extracted view only.
+   The benches therefore need `make vco` first (`make test`, `bench`, `pn`, `tank` do it). The core
+   layout keeps OUTP/OUTN apart (3 µm met4 spines, 5 µm clearance, a VSS spine between them, channel
+   tracks only as long as their pins need): OUTP–OUTN coupling went from 114 to 28 fF.
 6. **Phase noise** (`make pn`, `./actank pn`; reported, never a pass mark) — `xschem/tb_pn.sch` is the
    start-up bench plus a `trnoise` current source and an AC-only source across OUTP/OUTN. `.noise` at
    the DC operating point gives the equivalent differential noise current across the tank; the
@@ -105,6 +115,19 @@ Inside an interactive Magic or xschem session: `source lib/actank/actank.tcl`, t
    brief's figures, worst values and margins per view, every run, mismatch statistics, PN and FoM
    with the paper-row check (−191.0 dB). Plots need matplotlib: `make pydeps` installs it into the
    numpy Python with pip (`make test` does this first).
+
+8. **Tank AC** — `make tank` (`bench/run_tank.tcl`, `lib/actank/tank.tcl`, `xschem/tb_tank.sch`): the
+   tile at its DC operating point (no kick) driven by AC currents into OUTP/OUTN; DM drive (+1/−1) gives
+   f_DM at the peak of |V(OUTP)−V(OUTN)|, CM drive (+1/+1) f_CM at the peak of |V(OUTP)+V(OUTN)|/2, for
+   every code at VTUNE 0.9 V, schematic and extracted at tt/ss/ff; `./actank check` judges
+   f_ratio = f_CM/(2·f_DM) at the worst code. test_tank plants "C_CM units equal to C_DM".
+9. **Density fill** — `make fill` (`./actank fill --dir build/vco`, lib/actank/fill.tcl): actank's own
+   floating fill (cell `actank_tile_fill` in `actank_tile_filled`, build/vco/fill/) with keep-outs over
+   the transformer (+5 µm) and the MIMs (+3 µm). The verdict is each layer's tile density within the
+   kit's limits (FOM 33–57 %, li and met1–4 35–60 %, met5 45–76 %, from libs.tech/magic/check_density.py),
+   plus drc(full) 0 and LVS of the filled tile. The kit's check_density.py refuses blocks under 700 µm;
+   it runs as a second opinion on the tile repeated 4×2, whose 700 µm windows still fall short on
+   several layers (the transformer keep-out is ~36 % of the tile).
 
 ## Sizing your own VCO
 Start from L, K and fosc: `./actank size --L 345p --K 0.45 --fosc 5g` gives C_DM and C_CM per side;
@@ -123,7 +146,8 @@ put them in a copy of `designs/vco5g.tcl` and build the banks with `./actank ban
 Working and checked by `make test`: sizing, hand analysis and spec table; the transformer model and
 layout (DRC 0, LVS, symmetry); the bank compiler (3/4/6 bits DRC 0, LVS, extraction, ratio); the core
 and tile schematics with tt/ss/ff transient, tuning and 5-seed mismatch benches; the whole tile layout
-(drc(full) 0, LVS match, area ≈ 0.11 mm²); the phase-noise bench; the datasheet generator. Open: the
-extracted tile runs ≈ 12 % low in frequency (layout capacitance on OUTP/OUTN), the extracted-view
-benches over corners and mismatch, density/fill on the finished tile, and the bank switches' ON-state
-gate–drain voltage (≈ 1.83 V, above the 1.8 V row). See the issues.
+(drc(full) 0, LVS match, area ≈ 0.11 mm²) with the tank wiring model; the tile-level tank AC bench
+(f_ratio, schematic and extracted); density fill; the phase-noise bench; the datasheet generator.
+The extracted tile now runs ≈ 4 % below the schematic (tt: 5.05 vs 4.84 GHz at the mid code, `make
+vco-sim`). Open: the extracted-view benches over corners and mismatch in CI, 20 seeds in CI, and the
+bank switches' ON-state gate–drain voltage (≈ 1.83 V, above the 1.8 V row). See the issues.
