@@ -84,6 +84,8 @@ proc actank::bench::bank_text {d} {
         set unit [dict get $d bank_${kind}_unit]
         set key ${kind}${bits}_[string map {. p} $unit]
         if {[dict exists $d bank_switch_w] && [dict get $d bank_switch_w] ne ""} { append key _w[dict get $d bank_switch_w] }
+        # the compiler's own sources in the key: a changed compiler never reuses a stale bank
+        append key _[bank_src_sum]
         set dir [file join [root] build bench banks $key]
         if {![llength [glob -nocomplain -directory $dir actank_bank_*.spice]]} {
             set tmp $dir.tmp[pid]
@@ -104,6 +106,16 @@ proc actank::bench::bank_text {d} {
         append t $body "\n.subckt actank_bank_$kind P N VSS $bp\nXb P N VSS $bp $top\n.ends actank_bank_$kind\n"
     }
     return [list $t bank-compiler]
+}
+
+# checksum of the bank compiler sources (bank.tcl, views.tcl), for the bank cache key
+proc actank::bench::bank_src_sum {} {
+    variable bank_sum
+    if {![info exists bank_sum]} {
+        set fs [lmap f {bank.tcl views.tcl} {file join [root] lib actank $f}]
+        set bank_sum [lindex [exec cksum {*}$fs | cksum] 0]
+    }
+    return $bank_sum
 }
 
 # The tank wiring C of the drawn tile (.subckt actank_wiring, tile.sch's xwire): a layout-derived
@@ -715,7 +727,7 @@ proc actank::bench::tune_table {corner fig vts} {
 # ---------------------------------------------------------------------------------------------
 # Mismatch Monte Carlo: corner tt_mm, `.option seed=N` per run, a fixed list of 20 seeds (the same every
 # time; CI takes the first N). Each seed: the transient bench at the mid code (current, swing, device
-# voltages, start-up, f_osc) + 4 tuning points (code 0 and 7 at VTUNE 0/0.9/1.8 extremes) for f_centre
+# voltages, start-up, f_osc) + 6 tuning points (code 0 and 7 at VTUNE 0, 0.9, 1.8) for f_centre
 # and tuning_range. Writes build/measures/mc_TAG_s<seed>.meas (corner mc, seed N).
 namespace eval actank::bench {
     variable mc_seeds {11 23 37 41 53 67 71 83 97 101 113 127 131 149 151 163 173 181 191 199}
@@ -725,7 +737,9 @@ proc actank::bench::mc {d nseeds form {tag sch} {view schematic}} {
     set d [view_design $d $view]
     set seeds [lrange $mc_seeds 0 [expr {$nseeds-1}]]
     set cmax [expr {(1 << [dict get $d bits]) - 1}]
-    set points [list [list 0 0.9] [list 0 1.8] [list $cmax 0] [list $cmax 0.9]]
+    # both VTUNE ends at both end codes: the range extremes whatever the KVCO sign (it is negative here:
+    # the former 4 points {0 0.9} {0 1.8} {7 0} {7 0.9} missed f_max at {0 0} and f_min at {7 1.8})
+    set points [list [list 0 0] [list 0 0.9] [list 0 1.8] [list $cmax 0] [list $cmax 0.9] [list $cmax 1.8]]
     # tran decks and tuning decks of every seed in one parallel batch
     set decks {}
     foreach s $seeds {
