@@ -7,6 +7,9 @@
 #                   midpoint, so the bridge is invisible in common mode); bias: X, Y to VSS by xhigh_po.
 #   Per side: a cm pair gives C_u to ground; a dm pair gives a bridge of C_u/2, i.e. C_DM = C_u per side.
 # Bit b of an N-bit bank = 2^b leaf cells in parallel (m = 2^b units, the switch scales with them).
+# Gate divider (issue 6, default --gate-div 16): bit b's gates G<b> = B<b> through R1, R2 = 16 R1 to VSS
+# (xhigh_po rows under the array): the ON gates sit at 1.694 V, so gate-drain stays below VDD while the
+# ON drain ripples about VSS (docs/hand-analysis.md 7a). Ports unchanged: P N VSS B0..B(N-1).
 #
 # Switch size: default from a target unit Q at 5 GHz (--switch-q, 20), R_on*W = 780 ohm*um
 # (docs/hand-analysis.md §5, make hand):  cm: Q = 1/(w C_u R_on)        -> W = RonW w C_u Q
@@ -32,6 +35,13 @@ namespace eval actank::bank {
     variable trk_w 0.26
     variable trk_y0 0.65
     variable ronw 780.0        ;# nfet_01v8 L=0.15 R_on*W at VGS 1.8 V (ohm*um, make hand)
+    variable vdd 1.8           ;# the code inputs' high level
+    # res_xhigh_po_0p35, kit model (combined/continuous/models_resistors.spice) at w 0.35 um, nominal:
+    # R(L) = 2*rx_head + rx_k*(L - rx_dl); weff = 0.294, current-crowding term 0.0672*(0.69-0.35)
+    variable rx_head [expr {188.2/(0.294 - 0.0672*0.34 + 1.41)}]   ;# 111.9 ohm per head
+    variable rx_k [expr {2000.0/(0.294 - 0.0672*0.34)}]            ;# 7376 ohm/um
+    variable rx_dl 0.0592
+    variable rx_lmin 0.5       ;# kit generator lmin
 }
 
 proc actank::bank::fmt {v} { string map {. p} [format %.2f $v] }
@@ -41,16 +51,19 @@ proc actank::bank::up {v {g 0.01}} { expr {ceil($v / $g - 1e-6) * $g} }
 # unit C per side (F) of a WxL MIM (kit model: 2 fF/um2 on (W+0.15)(L+0.15))
 proc actank::bank::cu_of {W L} { expr {2.0*($W+0.15)*($L+0.15)*1e-15} }
 # default switch width (um) for unit Q at f
-proc actank::bank::sw_for_q {kind W L q {f 5e9}} {
-    variable ronw
-    set w [expr {$ronw * 2*acos(-1)*$f * [cu_of $W $L] * $q}]
+# VG: the switch gate's ON level (the gate divider's, see below); R_on*W scales as VDD/VG (measured:
+# extracted 5x5 cm leaf, R_on 28.87 -> 30.61 ohm from VG 1.8 to 1.694 V, x1.060; VDD/VG = 1.063).
+proc actank::bank::sw_for_q {kind W L q {f 5e9} {vg ""}} {
+    variable ronw; variable vdd
+    if {$vg eq ""} { set vg $vdd }
+    set w [expr {$ronw * $vdd / $vg * 2*acos(-1)*$f * [cu_of $W $L] * $q}]
     if {$kind eq "dm"} { set w [expr {$w / 2.0}] }
     expr {max(0.84, $w)}
 }
 
 # actank::bank::geom KIND NBITS W L ?SWITCH_W? ?SWITCH_Q? -> dict (pure Tcl; validates).
-proc actank::bank::geom {kind nbits W L {sw ""} {q 20}} {
-    variable kit_mim_min; variable trk_pitch; variable trk_y0
+proc actank::bank::geom {kind nbits W L {sw ""} {q 20} {gdiv 16}} {
+    variable kit_mim_min; variable trk_pitch; variable trk_y0; variable vdd
     if {$kind ni {cm dm}} { error "unknown kind '$kind' (cm or dm)" }
     if {![string is integer -strict $nbits] || $nbits < 1 || $nbits > 8} {
         error "bits must be an integer 1..8 (got '$nbits')"
@@ -63,9 +76,14 @@ proc actank::bank::geom {kind nbits W L {sw ""} {q 20}} {
         if {$v > 30} { error "unit $n = $v um is above 30 um (use more bits or units)" }
     }
     set W [snap $W]; set L [snap $L]
+    if {![string is integer -strict $gdiv] || ($gdiv != 0 && ($gdiv < 4 || $gdiv > 64))} {
+        error "gate divider ratio must be 0 (none) or an integer 4..64 (got '$gdiv')"
+    }
+    # switch gate ON level: VDD through the per-bit divider R1 (B->G), R2 = gdiv*R1 (G->VSS)
+    set vg [expr {$gdiv ? $vdd * $gdiv / ($gdiv + 1.0) : $vdd}]
     if {$sw eq ""} {
         if {![string is double -strict $q] || $q < 1 || $q > 200} { error "switch Q must be 1..200 (got '$q')" }
-        set sw [sw_for_q $kind $W $L $q]
+        set sw [sw_for_q $kind $W $L $q 5e9 $vg]
     }
     if {![string is double -strict $sw] || $sw < 0.84 || $sw > 200} {
         error "switch width must be 0.84..200 um (got '$sw')"
@@ -122,7 +140,7 @@ proc actank::bank::geom {kind nbits W L {sw ""} {q 20}} {
     }
     set rl [expr {$px - 6.12 + 0.16}]
     dict create gx $gx rla $rl rlb $rl kind $kind bits $nbits W $W L $L sw [expr {$nf*$wf}] nf $nf wf $wf \
-        q_target $q px $px py $py hx $hx limit_x $limit_x limit_y $limit_y Cu $cu \
+        q_target $q gdiv $gdiv vg $vg px $px py $py hx $hx limit_x $limit_x limit_y $limit_y Cu $cu \
         yd $yd yp $yp gtop $gtop x0 $x0 tw $tw cxb [expr {$px - 0.74 - $W}] \
         unit actank_${kind}unit_[fmt $W]x[fmt $L]_w[fmt [expr {$nf*$wf}]] \
         bank actank_bank_${kind}${nbits}_[fmt $W]x[fmt $L]
@@ -348,10 +366,18 @@ proc actank::bank::bank_spice {G} {
     set t "* $bank : $bits-bit [expr {$kind eq "cm" ? "C_CM" : "C_DM"}] bank, bit b = 2^b units $unit\n"
     append t ".subckt $bank [join [bank_pins $G]]\n"
     set i 0
+    set dv [divider $G]
+    set res "sky130_fd_pr__res_xhigh_po_0p35"
     for {set b 0} {$b < $bits} {incr b} {
+        set g [expr {[llength $dv] ? "G$b" : "B$b"}]
         for {set u 0} {$u < (1 << $b)} {incr u} {
-            append t "XU$i P N B$b VSS $unit\n"
+            append t "XU$i P N $g VSS $unit\n"
             incr i
+        }
+        if {[llength $dv]} {
+            set r [lindex $dv $b]
+            append t "XR1_$b B$b G$b VSS $res L=[fnum [dict get $r L1]] m=1\n"
+            append t "XR2_$b G$b VSS VSS $res L=[fnum [dict get $r L2]] m=1\n"
         }
     }
     append t ".ends\n"
@@ -369,6 +395,46 @@ proc actank::bank::arrange {G} {
         for {set u 0} {$u < (1 << $b)} {incr u} { lappend slots $b }
     }
     list $nc $nr $slots
+}
+
+# Gate divider (issue 6): bit b's unit gates G<b> are fed from the pin B<b> through R1 and held to VSS by
+# R2 = gdiv*R1 (both res_xhigh_po_0p35), so an ON switch's gate sits at VG = VDD*gdiv/(gdiv+1) (1.694 V
+# at 16), not at VDD: its drain ripples about VSS by +-R_on*I_tank (~30 mV at ss), and with the gate at VDD
+# the gate-drain voltage reached 1.83 V (> the 1.8 V v_dev_max row).  The gate node is quiet at 5 GHz
+# (R1 || R2 >> 1/(w C_gate)).  One row per bit under the array: [B head][R1][G head] 0.52 [G head][R2][VSS
+# head], y_b = -0.78 - 0.83 b, B head at x = 0.6 b; every row ends at the same x (XR): under the VSS bus,
+# or right of it when R2 needs more length (small units).  Lengths: R1 + R2 fill the row with
+# R(L2) = gdiv*R(L1) (kit model heads counted), drawn R1 body >= the kit's 0.5 um.
+# Returns a list of dicts {b y xb L1 L2 x1 x2 xr r1 r2} (um, ohm), empty when gdiv is 0.
+proc actank::bank::divider {G} {
+    variable rx_head; variable rx_k; variable rx_dl; variable rx_lmin
+    dict with G {}
+    if {!$gdiv} { return {} }
+    lassign [arrange $G] nc nr
+    set wx [expr {$nc * $px}]
+    set n [expr {double($gdiv)}]
+    set R [list apply {{h k d L} { expr {2*$h + $k*($L - $d)} }} $rx_head $rx_k $rx_dl]
+    # the row's fixed part: 4 heads + the 0.52 end-to-end gap; Magic extracts L = drawn body + 0.16
+    # (the leaf's bias resistors alike), the L of the netlists and of the model
+    set fixed [expr {4*2.16 + 0.52 - 2*0.16}]
+    # L1 + L2 = A with R(L2) = n R(L1):  L2 = n L1 + c
+    set c [expr {((($n - 1)*2*$rx_head) / $rx_k) - ($n - 1)*$rx_dl}]
+    set amin [expr {($rx_lmin + 0.16)*($n + 1) + $c}]
+    set xbmax [expr {0.6 * ($bits - 1)}]
+    set xr [expr {max($wx + 0.8, $xbmax + $fixed + $amin)}]
+    set xr [expr {ceil($xr / 0.01 - 1e-6) * 0.01}]
+    set out {}
+    for {set b 0} {$b < $bits} {incr b} {
+        set xb [expr {0.6 * $b}]
+        set a [expr {$xr - $xb - $fixed}]
+        set l1 [snap [expr {($a - $c) / ($n + 1)}]]
+        set l2 [snap [expr {$a - $l1}]]
+        set x1 [expr {$xb + 4.32 + $l1 - 0.16}]
+        set x2 [expr {$x1 + 0.52}]
+        lappend out [dict create b $b y [expr {-0.78 - 0.83*$b}] xb $xb L1 $l1 L2 $l2 x1 $x1 x2 $x2 \
+            xr [expr {$x2 + 4.32 + $l2 - 0.16}] r1 [{*}$R $l1] r2 [{*}$R $l2]]
+    }
+    return $out
 }
 
 proc actank::bank::draw_bank {G dir {fault ""}} {
@@ -408,11 +474,48 @@ proc actank::bank::draw_bank {G dir {fault ""}} {
         # VSS rail continuity (empty slots) and to the VSS bus on the right
         R m1 0 [expr {$y0 + 0.06}] [expr {$wx + 0.8}] [expr {$y0 + 0.47}]
     }
+    set dv [divider $G]
     for {set b 0} {$b < $bits} {incr b} {
         set bx [expr {-0.6 * ($b + 1)}]
-        R m1 [expr {$bx - 0.15}] $trk_y0 [expr {$bx + 0.15}] [expr {$wy - $py + $trk_y0 + $bits*$trk_pitch}]
+        # with the gate divider the bus (the gates G<b>) runs down to its divider row
+        set ylo [expr {[llength $dv] ? [dict get [lindex $dv $b] y] - 0.04 : $trk_y0}]
+        R m1 [expr {$bx - 0.15}] $ylo [expr {$bx + 0.15}] [expr {$wy - $py + $trk_y0 + $bits*$trk_pitch}]
     }
     R m1 [expr {$wx + 0.3}] 0.06 [expr {$wx + 0.8}] [expr {$wy - $py + 0.47}]
+    set xright [expr {$wx + 0.8}]; set ybot -1.6
+    if {[llength $dv]} {
+        set ylast [dict get [lindex $dv end] y]
+        set ylab [expr {$ylast - 0.55}]
+        set xr [dict get [lindex $dv 0] xr]
+        foreach r $dv {
+            dict with r {}
+            set bx [expr {-0.6 * ($b + 1)}]
+            hres $xb $x1 $y
+            hres $x2 $xr $y
+            # G heads joined in li across the end-to-end gap
+            R li $x1 $y $x2 [expr {$y + 0.35}]
+            set yc [expr {$y + 0.175}]
+            # contacts (mcon on the heads' outer parts) and met1 pads
+            foreach xc [list [expr {$xb + 0.3}] [expr {$x1 - 0.3}] [expr {$xr - 0.3}]] {
+                R mcon [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+            }
+            # B: pad + met1 stub down to the pin row
+            R m1 [expr {$xb + 0.1}] [expr {$y - 0.04}] [expr {$xb + 0.5}] [expr {$y + 0.39}]
+            R m1 [expr {$xb + 0.15}] $ylab [expr {$xb + 0.45}] [expr {$y + 0.39}]
+            # G: pad, via1, met2 to the bus, via1 on the bus end
+            set xg [expr {$x1 - 0.3}]
+            R m1 [expr {$xg - 0.2}] [expr {$y - 0.04}] [expr {$xg + 0.2}] [expr {$y + 0.39}]
+            R m2 [expr {$bx - 0.2}] [expr {$y - 0.04}] [expr {$xg + 0.2}] [expr {$y + 0.39}]
+            foreach xc [list $bx $xg] {
+                R via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
+            }
+        }
+        # VSS heads: a met1 column at the rows' right end, joined to the VSS bus at the rail height
+        R m1 [expr {$xr - 0.5}] [expr {$ylast - 0.04}] $xr 0.47
+        R m1 [expr {$wx + 0.3}] 0.06 $xr 0.47
+        set xright [expr {max($xright, $xr)}]
+        set ybot [expr {min($ybot, $ylab)}]
+    }
     # tank sides: met4 columns over every unit column, P comb on top, N comb below
     for {set c 0} {$c < $nc} {incr c} {
         set x0 [expr {$c * $px}]
@@ -425,10 +528,15 @@ proc actank::bank::draw_bank {G dir {fault ""}} {
     Lbl N m4 $cxb -1.6 [expr {$cxb + $W}] -0.6 inout 2
     Lbl VSS m1 [expr {$wx + 0.3}] 0.06 [expr {$wx + 0.8}] 0.47 inout 3
     for {set b 0} {$b < $bits} {incr b} {
-        set bx [expr {-0.6 * ($b + 1)}]
-        Lbl B$b m1 [expr {$bx - 0.15}] $trk_y0 [expr {$bx + 0.15}] [expr {$trk_y0 + 0.3}] input [expr {4 + $b}]
+        if {[llength $dv]} {
+            set xb [dict get [lindex $dv $b] xb]
+            Lbl B$b m1 [expr {$xb + 0.15}] $ylab [expr {$xb + 0.45}] [expr {$ylab + 0.3}] input [expr {4 + $b}]
+        } else {
+            set bx [expr {-0.6 * ($b + 1)}]
+            Lbl B$b m1 [expr {$bx - 0.15}] $trk_y0 [expr {$bx + 0.15}] [expr {$trk_y0 + 0.3}] input [expr {4 + $b}]
+        }
     }
-    return [list $nc $nr [expr {$wx + 0.8 + 0.6*$bits + 0.15}] [expr {$wy + 3.2}]]
+    return [list $nc $nr [expr {$xright + 0.6*$bits + ([llength $dv] ? 0.2 : 0.15)}] [expr {$wy + 1.6 - $ybot}]]
 }
 
 # Magic side, call 1: draw and save the leaf and the bank into DIR.
@@ -505,10 +613,20 @@ proc actank::bank::bank_sch {G} {
     set i 0
     foreach p {P N G VSS} { lappend pxy $p [list [expr {$p eq "G" ? -80 : 80}] [expr {[lsearch {P N G VSS} $p]*20}]] }
     set I {}
+    set dv [divider $G]
+    set kp $actank::views::kitpins
+    set res sky130_fd_pr/res_xhigh_po_0p35.sym
+    set ra "model=res_xhigh_po_0p35 spiceprefix=X mult=1"
     for {set b 0} {$b < $bits} {incr b} {
+        set g [expr {[llength $dv] ? "G$b" : "B$b"}]
         for {set u 0} {$u < (1 << $b)} {incr u} {
-            lappend I [list $unit.sym "name=XU$i" $pxy [list P P N N G B$b VSS VSS]]
+            lappend I [list $unit.sym "name=XU$i" $pxy [list P P N N G $g VSS VSS]]
             incr i
+        }
+        if {[llength $dv]} {
+            set r [lindex $dv $b]
+            lappend I [list $res "name=R1_$b L=[fnum [dict get $r L1]] $ra" [dict get $kp $res] [list P B$b M G$b B VSS]]
+            lappend I [list $res "name=R2_$b L=[fnum [dict get $r L2]] $ra" [dict get $kp $res] [list P G$b M VSS B VSS]]
         }
     }
     set ports {}
@@ -596,7 +714,8 @@ proc actank::bank::chunks {codes {min 32}} {
 # drives seen from P are yd = y11 - y21 and yc = y11 + y21 (exact, reciprocal network).
 # Returns list of {code Cdm Rdm Ccm Rcm Qdm Qcm}: per-side C (F), series R (ohm) and Q = Im(Y)/Re(Y)
 # seen from P.  ac_jobs gives the ngspice jobs, ac_collect their table (ac_table does both).
-proc actank::bank::ac_jobs {dir tag netlist cell bits codes {f 5e9} {va ""} {unit 0}} {
+# VON: the ON level of the code sources (a leaf's gate G is driven at the bank's gate level VG).
+proc actank::bank::ac_jobs {dir tag netlist cell bits codes {f 5e9} {va ""} {unit 0} {von 1.8}} {
     set bl {}
     for {set b 0} {$b < $bits} {incr b} { lappend bl b$b }
     set jobs {}
@@ -616,7 +735,7 @@ proc actank::bank::ac_jobs {dir tag netlist cell bits codes {f 5e9} {va ""} {uni
         append d "set w = [expr {2*acos(-1)*$f}]\n"
         foreach code $ch {
             for {set b 0} {$b < $bits} {incr b} {
-                append d "alter Vb$b dc = [expr {($code >> $b) & 1 ? 1.8 : 0}]\n"
+                append d "alter Vb$b dc = [expr {($code >> $b) & 1 ? $von : 0}]\n"
             }
             append d "ac lin 1 $f $f\n"
             append d "let yd = -i(VP)+i(VN)\nlet yc = -i(VP)-i(VN)\n"
@@ -663,7 +782,7 @@ proc actank::bank::compile {G out {fault ""} {dodrc 1}} {
         # leaf and bank measured in one pool (two ngspice processes)
         set nu [expr {(1 << $bits) - 1}]
         lassign [run_jobs [concat \
-            [ac_jobs $tmp unit_meas [file join $tmp $unit.pex.spice] $unit 1 {0 1} 5e9 "" 1] \
+            [ac_jobs $tmp unit_meas [file join $tmp $unit.pex.spice] $unit 1 {0 1} 5e9 "" 1 $vg] \
             [ac_jobs $tmp bank_meas [file join $tmp $bank.pex.spice] $bank $bits [list 0 $nu]]]] m mb
         lassign [lindex $m 0] - cd0 rd0 cc0 rc0
         lassign [lindex $m 1] - cd1 rd1 cc1 rc1 qd1 qc1
@@ -688,7 +807,8 @@ proc actank::bank::compile {G out {fault ""} {dodrc 1}} {
             set vb [dict create kind dm con [expr {($bd1 - $bc1)/$nu}] coff [expr {($bd0 - $bc0)/$nu}] \
                 ron [expr {2.0*$brd1*$nu}] cpar [expr {$bc0/$nu}] cpon [expr {$bc1/$nu}] cbr 0.0]
         }
-        writefile [file join $tmp $bank.va] [actank::views::bank_va [dict merge $vb [dict create bits $bits name $bank]]]
+        set rdiv [lmap r [divider $G] {expr {[dict get $r r1] + [dict get $r r2]}}]
+        writefile [file join $tmp $bank.va] [actank::views::bank_va [dict merge $vb [dict create bits $bits name $bank rdiv $rdiv]]]
         writefile [file join $tmp $unit.va] [actank::views::bank_va [dict merge $va [dict create bits 1 name $unit unit 1]]]
         lassign $lay nc nr aw ah
         set area [expr {$aw * $ah}]
@@ -737,6 +857,18 @@ proc actank::bank::report_text {G r} {
     set t "bank $bank: kind $kind, $bits bits, [expr {(1<<$bits)-1}] leaf pairs ($unit)\n"
     append t [format "  unit MIM %.2f x %.2f um (C ~ %.1f fF per side), switch W %.2f um (%d x %.2f)\n" $W $L [expr {$Cu*1e15}] $sw $nf $wf]
     append t [format "  leaf pitch x %.3f um (limited by %s), y %.3f um (limited by %s)\n" $px $limit_x $py $limit_y]
+    set dv [divider $G]
+    if {[llength $dv]} {
+        set r1 [lmap e $dv {dict get $e r1}]; set r2 [lmap e $dv {dict get $e r2}]
+        set i [lmap a $r1 b $r2 {expr {1e6 * 1.8/($a + $b)}}]
+        set v [lmap a $r1 b $r2 {expr {1.8 * $b/($a + $b)}}]
+        append t [format "  gate divider per bit (xhigh_po): R1 %.1f..%.1f k, R2 = %d R1 (%.0f..%.0f k): gate ON level %.3f V, %.1f..%.1f uA per bit from B at 1.8 V\n" \
+            [expr {[tcl::mathfunc::min {*}$r1]/1e3}] [expr {[tcl::mathfunc::max {*}$r1]/1e3}] $gdiv \
+            [expr {[tcl::mathfunc::min {*}$r2]/1e3}] [expr {[tcl::mathfunc::max {*}$r2]/1e3}] \
+            [tcl::mathfunc::min {*}$v] [tcl::mathfunc::min {*}$i] [tcl::mathfunc::max {*}$i]]
+    } else {
+        append t "  no gate divider: unit gates driven from B at 1.8 V\n"
+    }
     if {[dict exists $r nc]} {
         append t [format "  array %d x %d, area %.1f um2, MIM density %.3f (plate area / bank area)\n" \
             [dict get $r nc] [dict get $r nr] [dict get $r area_um2] [dict get $r density]]
@@ -748,9 +880,9 @@ proc actank::bank::report_text {G r} {
             [expr {[dict get $v con]*1e15}] [expr {[dict get $v coff]*1e15}] [dict get $v ron] [expr {[dict get $v cpar]*1e15}]]
     }
     if {[dict exists $r q_on]} {
-        append t [format "  unit Q at 5 GHz (extracted leaf, %s drive): on %.1f, off %.1f (target %s)\n" \
+        append t [format "  unit Q at 5 GHz (extracted leaf, %s drive): on %.1f, off %.1f (target %s; gate at %.3f V)\n" \
             [expr {$kind eq "cm" ? "CM" : "DM"}] [dict get $r q_on] [dict get $r q_off] \
-            [expr {[dict exists $G q_target] ? [dict get $G q_target] : "-"}]]
+            [expr {[dict exists $G q_target] ? [dict get $G q_target] : "-"}] [dict get $G vg]]
     }
     return $t
 }

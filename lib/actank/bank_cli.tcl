@@ -7,6 +7,7 @@ proc actank::cli::cmd_bank {argv} {
         {unit ! "MIM plate WxL in um, e.g. 5x5 (kit minimum 1x1, capm.1)" str}
         {switch-w "" "switch width per unit in um (overrides --switch-q)" str}
         {switch-q 20 "target unit Q at 5 GHz; sets the default switch width (R_on*W 780 ohm*um)" str}
+        {gate-div 16 "gate divider R2/R1 per bit (switch gate ON level VDD*n/(n+1), 1.694 V at 16); 0 = gates straight from B (no divider)" str}
         {out ! "output directory" str}
         {fault "" "planted fault for tests: short (switch drain to VSS in the layout), mimspace (capm gap cut 0.05 um)" str}
         {no-drc 0 "skip the DRC count" flag}
@@ -19,7 +20,9 @@ proc actank::cli::cmd_bank {argv} {
     set sw [dict get $o switch-w]
     if {$sw ne ""} { set sw [actank::num $sw --switch-w] }
     set q [actank::num [dict get $o switch-q] --switch-q]
-    set G [actank::bank::geom [dict get $o kind] [dict get $o bits] $W $L $sw $q]
+    set gd [dict get $o gate-div]
+    if {![string is integer -strict $gd]} { error "--gate-div must be an integer (got '$gd')" }
+    set G [actank::bank::geom [dict get $o kind] [dict get $o bits] $W $L $sw $q $gd]
     set fault [dict get $o fault]
     if {$fault ni {"" short mimspace}} { error "unknown --fault '$fault'" }
     set r [actank::bank::compile $G [dict get $o out] $fault [expr {![dict get $o no-drc]}]]

@@ -91,6 +91,10 @@ proc actank::views::bank_va {D} {
     for {set b 0} {$b < $bits} {incr b} {
         append t "        if (V([lindex $bl $b], VSS) > vth) non = non + [expr {1 << $b}];\n"
     }
+    # gate divider (bank.tcl): the DC load R1 + R2 of each code input (kit model, nominal)
+    if {[info exists rdiv] && [llength $rdiv] == $bits} {
+        foreach b $bl r $rdiv { append t [format "        I(%s, VSS) <+ V(%s, VSS) / %.6g;\n" $b $b $r] }
+    }
     append t "        I(P, N) <+ $nu * cbr * ddt(V(P, N));\n"
     if {$kind eq "cm"} {
         append t "        I(P, xp) <+ V(P, xp) * (non / ron + 1e-9);\n"

@@ -105,6 +105,46 @@ device ≤ VDD = 1.8 V (oxide/junction stress of 1.8 V devices), and **v_out_ran
 [0, VDD] (the paper's claim for the balanced complementary tank). With V_d ≤ 1.8 V peak, |V_DS| ≤ 1.8 V;
 the gate bias must keep |V_GD| ≤ 1.8 V: VN_BIAS ≥ V_d − 0.9 V when the drain is at its low point.
 
+### 7a. Bank switches: gate divider (issue 6)
+**Found** (`bench/run_tran.tcl`, short form, mid code 4 = B2 on; worst pair per device from the raw file):
+v_dev_max was 1.834 / 1.828 / 1.827 V at ss / tt / ff, always an ON bank switch, gate to drain: the C_DM
+bridge switch (X or Y to B2) at ss and ff, the C_CM switch (DA/DB to B2) at tt. It is the steady state,
+not the start-up kick: over the last quarter of the run the same pair still reads 1.830 V (ss). The
+ON switch's drain is held at its source (VSS, or the bridge midpoint) by R_on and ripples by
+±I_unit·R_on: hand, C_CM unit I = ω·C_u·V_side = 2π·5 GHz·56 fF·0.5 V = 0.88 mA, R_on = 29 Ω → ±25 mV
+(measured ±28 mV on DA, ±30 mV on the bridge's X/Y). With the gate at VDD, V_GD = 1.8 V + 0.03 V.
+The OFF units' plates swing −0.40…+0.41 V (C_CM) and −0.45…+0.45 V (C_DM bridge) about VSS, as found:
+that gives at most 0.97 V across an OFF switch and is not the v_dev_max limit (it forward-biases the
+drain junction by 0.45 V at the low point).
+
+**Why a DC level on the drains cannot fix it**: the ON channel pins the drain's DC level to its source,
+so only the ripple remains, about VSS, whatever the bias resistors do; biasing OFF drains to VDD (through
+BN) would put the OFF switches at V_GD = 1.8 + 0.45 V. What has to move is the gate's ON level.
+
+**Fix**: per bit, a divider of kit res_xhigh_po_0p35 inside the bank, B<b> —R1— G<b> —R2— VSS with
+R2 = 16·R1 (`--gate-div 16`, the default): the gates sit at V_G = 1.8·16/17 = 1.694 V, so
+V_GD,max ≈ 1.694 + 0.03 = 1.73 V (70 mV margin) and V_GB = 1.694 V. The bank keeps its ports (P N VSS
+B0..). R_on grows as VDD/V_G (extracted 5×5 C_CM leaf: 28.87 → 30.61 Ω, ×1.060; VDD/V_G = 1.063), so the
+compiler widens the switch by VDD/V_G to hold the unit Q target 20 (C_CM 26.0 → 27.7 µm, C_DM 6.9 →
+7.4 µm; extracted unit Q on 19.7 / 19.5 with the gate at 1.694 V). The divider is one poly row per bit
+under the array; R1 + R2 fill the bank width, so the current each B input draws at 1.8 V is
+13.7–15 µA (C_CM 3 bits), 20–22 µA (C_DM 3 bits), 3.5–12 µA (4 and 6 bits). Bank area: 3 bits
++4.8 % (C_CM 869 → 911 µm²) and +5.9 % (C_DM 570 → 604 µm²).
+
+**Measured** (schematic tile, short form): worst switch V_GD 1.726 / 1.723 / 1.722 V at ss / tt / ff (was
+1.834 / 1.828 / 1.827 V); v_dev_max now reads 1.800 V at every corner: the B input itself against the
+substrate (R1's terminals), the same 1.8 V that every ON switch's gate–bulk showed before; nothing exceeds
+VDD. Swing 1.004 V and f_osc 4.925 GHz at ss (were 1.004 V, 4.928 GHz). Tuning bench (short):
+tuning range 13.9 / 14.4 / 13.5 % at tt / ss / ff; bank sign-off: f_CM/(2 f_DM) worst 1.65 / 4.23 /
+7.21 % at 3 / 4 / 6 bits (were 1.65 / 4.43 / 6.95 %), DRC 0, LVS match.
+
+**Cost**: the gate node is no longer an AC ground (Thevenin R1‖R2 ≈ 5–28 kΩ against the ideal B
+source of the benches): the C_DM bank seen in common mode, where X and Y move together and couple to
+the gate, measured C_CM 47–50 fF and Q 6–7.5 at 5 GHz (were 53–69 fF, Q 12–20); its differential
+C and Q are unchanged (Q_DM 19.8–21.7). A MOS decap on each G<b> of ten times the bit's gate area
+restores most of it (Q_CM 11–18) for ≈ 75 µm² per 3-bit C_DM bank; not drawn (the tank figures above
+hold without it).
+
 ## 8. Area
 Transformer: met5 outer ring and met4 inner ring, one turn per half-winding, D ≈ 200 µm:
 0.042 mm² (`./actank xfmr-model`, the drawn default geometry). Its capacitance to substrate, ≈ 145 fF per
