@@ -107,9 +107,10 @@ the gate bias must keep |V_GD| ≤ 1.8 V: VN_BIAS ≥ V_d − 0.9 V when the dra
 
 ### 7a. Bank switches: gate divider (issue 6)
 **Found** (`bench/run_tran.tcl`, short form, mid code 4 = B2 on; worst pair per device from the raw file):
-v_dev_max was 1.834 / 1.828 / 1.827 V at ss / tt / ff, always an ON bank switch, gate to drain: the C_DM
-bridge switch (X or Y to B2) at ss and ff, the C_CM switch (DA/DB to B2) at tt. It is the steady state,
-not the start-up kick: over the last quarter of the run the same pair still reads 1.830 V (ss). The
+v_dev_max was 1.837 / 1.830 / 1.828 V at ss / tt / ff (1.834 / 1.828 / 1.827 V before the fixed caps were
+re-centred), always an ON bank switch, gate to drain: the C_DM bridge switch (X or Y to B2) at ss and ff,
+the C_CM switch (DA/DB to B2) at tt. It is the steady state, not the start-up kick: over the last quarter
+of the run the same pair still reads 1.832 V (ss). The
 ON switch's drain is held at its source (VSS, or the bridge midpoint) by R_on and ripples by
 ±I_unit·R_on: hand, C_CM unit I = ω·C_u·V_side = 2π·5 GHz·56 fF·0.5 V = 0.88 mA, R_on = 29 Ω → ±25 mV
 (measured ±28 mV on DA, ±30 mV on the bridge's X/Y). With the gate at VDD, V_GD = 1.8 V + 0.03 V.
@@ -131,12 +132,14 @@ under the array; R1 + R2 fill the bank width, so the current each B input draws 
 13.7–15 µA (C_CM 3 bits), 20–22 µA (C_DM 3 bits), 3.5–12 µA (4 and 6 bits). Bank area: 3 bits
 +4.8 % (C_CM 869 → 911 µm²) and +5.9 % (C_DM 570 → 604 µm²).
 
-**Measured** (schematic tile, short form): worst switch V_GD 1.726 / 1.723 / 1.722 V at ss / tt / ff (was
-1.834 / 1.828 / 1.827 V); v_dev_max now reads 1.800 V at every corner: the B input itself against the
-substrate (R1's terminals), the same 1.8 V that every ON switch's gate–bulk showed before; nothing exceeds
-VDD. Swing 1.004 V and f_osc 4.925 GHz at ss (were 1.004 V, 4.928 GHz). Tuning bench (short):
-tuning range 13.9 / 14.4 / 13.5 % at tt / ss / ff; bank sign-off: f_CM/(2 f_DM) worst 1.65 / 4.23 /
-7.21 % at 3 / 4 / 6 bits (were 1.65 / 4.43 / 6.95 %), DRC 0, LVS match.
+**Measured** (schematic tile, short form): worst switch V_GD 1.728 / 1.724 / 1.724 V at ss / tt / ff (was
+1.837 / 1.830 / 1.828 V); 5-seed mismatch run: worst switch 1.739 V. v_dev_max now reads 1.800 V at every
+corner and seed: the B input itself against the substrate (R1's terminals), the same 1.8 V that every ON
+switch's gate–bulk showed before; nothing exceeds VDD. Swing 1.047 V and f_osc 5.048 GHz at ss (were
+1.047 V, 5.051 GHz). Tuning bench (short): tuning range 14.54 / 15.03 / 14.14 % at tt / ss / ff (were
+14.69 / 15.18 / 14.29 %: the wider switches' C_off); bank sign-off: f_CM/(2 f_DM) worst 1.65 / 4.23 /
+7.21 % at 3 / 4 / 6 bits (were 1.65 / 4.43 / 6.95 %), DRC 0, LVS match; tile: drc(full) 0, LVS match,
+0.1099 mm²; tile tank AC f_ratio worst 1.6 % (schematic), 0.8 % (extracted).
 
 **Cost**: the gate node is no longer an AC ground (Thevenin R1‖R2 ≈ 5–28 kΩ against the ideal B
 source of the benches): the C_DM bank seen in common mode, where X and Y move together and couple to
