@@ -232,7 +232,10 @@ proc actank::tile::m_tile {cell outdir pfile {dodrc 1} {dorc 1}} {
     actank::core::paint_rects [dict get $P rects]
     actank::core::put_labels [dict get $P labels]
     select clear
-    writeall force
+    # save the tile cell only: its children are the generators' own .mag files in OUTDIR. `writeall`
+    # rewrote the bank leaf cells before they were read (lazy load) at 0.01 um resolution, and a
+    # reload of the saved tile then showed 42 met3.4 errors (via2 enclosure 0.025 -> 0.02).
+    save $cell
     load $cell
     # NOTE: `gds write` before `extract` makes Magic 8.3 drop every res_xhigh_po device from the
     # following extraction (measured: 10 -> 0 resistors); GDS and LEF are written last.
