@@ -1,10 +1,10 @@
-# Fixed-seed mismatch Monte Carlo of the tile schematic (issue 6), CI short form: the first 5 of the 20
-# fixed seeds (tt_mm, .option seed=N): transient at the mid code + 4 tuning points per seed. Every seed is
+# Fixed-seed mismatch Monte Carlo of the tile schematic (issue 6), CI short form: all 20
+# fixed seeds (tt_mm, .option seed=N): transient at the mid code (form mc: 4 ps step) + 6 tuning points per seed. Every seed is
 # held against spec/spec.tsv (v_dev_max: the core's devices here, the tile-wide figure goes to
 # ./actank check); the spread of f, I and swing is printed. Full form: bench/run_mc.tcl --seeds 20.
 source [file join [file dirname [info script]] lib.tcl]
 set D [actank::design_load [file join $::T(root) designs vco5g.tcl]]
-set N 5
+set N 20
 set t0 [clock seconds]
 if {[catch { actank::bench::mc $D $N short sch } res]} {
     check mc_ran { error $res }

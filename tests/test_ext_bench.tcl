@@ -2,7 +2,7 @@
 # signs it off) into build/test/ext/vco, its C-extracted netlist (actank_tile.sim.spice, .subckt
 # actank_tile_rc) is swapped in for the tile instance of tb_tran.sch (actank::bench::view_swap), and the
 # short forms run as in test_core / test_core_tune / test_core_mc: transient at tt/ss/ff, tuning at
-# tt/ss/ff, the same 5 fixed MC seeds. Measures: view "extracted", tag "ext" (build/measures/*_ext_*.meas,
+# tt/ss/ff, the same 20 fixed MC seeds. Measures: view "extracted", tag "ext" (build/measures/*_ext_*.meas,
 # judged by ./actank check). Every figure is held against spec/spec.tsv: a row the extracted tile misses
 # fails here (f_centre/swing while the layout capacitance is being fixed).
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
@@ -76,8 +76,8 @@ if {[catch { actank::bench::tune $D {tt ss ff} short ext extracted } tu]} {
     }
 }
 
-# --- mismatch MC: the same 5 fixed seeds as test_core_mc.tcl (tt_mm, each finger its own draw) ---
-set N 5
+# --- mismatch MC: the same 20 fixed seeds as test_core_mc.tcl (tt_mm; merged fingers draw their sum's mismatch) ---
+set N 20
 set t0 [clock seconds]
 if {[catch { actank::bench::mc $D $N short ext extracted } mc]} {
     check ext_mc_ran { error $mc }

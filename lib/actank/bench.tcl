@@ -10,7 +10,10 @@ namespace eval actank::bench {
     # bench forms: tran stop time and the steady-state window (the last fraction of the run)
     variable forms [dict create \
         short {tstop 50e-9 tstep 2e-12 win 0.25} \
+        mc    {tstop 50e-9 tstep 4e-12 win 0.25} \
         full  {tstop 200e-9 tstep 1e-12 win 0.1} ]
+    # mc: the short form at a 4 ps step, for the mismatch seeds (20 in CI): measured on the extracted
+    # tile, tt_mm seed 23, against 2 ps: f -0.08 %, I equal, swing -0.1 %, t_start +0.1 %
 }
 
 proc actank::bench::root {} { return $::actank::root }
@@ -193,9 +196,10 @@ proc actank::bench::_flat {subs lines prefix map outv} {
 # extracted view, so the caller re-derives its .save list from the swapped deck (write_devices).
 # Exactly one `xtile` instance of subckt `tile` must exist, else an error.
 # MERGE 1: identical parallel kit devices of SIMNET (same nets, same parameters: the fingers Magic
-# extracts one by one) become one instance with m=N (merge_parallel) -- the same equations, ~3x faster
-# (tt short transient: 757 -> 190 devices, 153 s -> 47 s, f/I/swing equal to 4 digits). Keep MERGE 0
-# for mismatch corners (*_mm): each finger there draws its own mismatch, as in the layout.
+# extracts one by one) become one multi-finger instance (merge_parallel) -- the same equations, ~3x
+# faster (tt short transient: 757 -> 190 devices, 153 s -> 47 s, f/I/swing equal to 4 digits). Also at
+# mismatch corners: the merged MOS has the fingers' total W, and the kit's mismatch term scales with
+# 1/sqrt(l*w*mult), so it draws the mismatch of the fingers' sum (the schematic's device, W and nf).
 # Used by deck_head (view "extracted": tran/tune/mc benches) and the tank-AC bench.
 proc actank::bench::view_swap {decktext simnet {sub actank_tile_rc} {merge 0}} {
     if {![file readable $simnet]} { error "view_swap: extracted netlist $simnet not readable (run ./actank vco)" }
@@ -233,7 +237,10 @@ proc actank::bench::view_swap {decktext simnet {sub actank_tile_rc} {merge 0}} {
 }
 
 # merge identical parallel kit devices of a netlist text: X lines of a sky130_fd_pr__* model with the
-# same nets and parameters (and no m= of their own) inside one subckt become the first of them with m=N.
+# same nets and parameters (and no m= of their own) inside one subckt become one device. A MOS
+# (*fet*) becomes one multi-finger device, w = N*w, nf = N*nf, ad/as/pd/ps x N -- the form of the
+# schematic's devices (W total, nf fingers), and the kit's mismatch term scales 1/sqrt(l*w*mult) with
+# that total W, so the merged device draws the mismatch of the N fingers' sum; other devices get m=N.
 # Continuation lines are joined first. Returns the text.
 proc actank::bench::merge_parallel {text} {
     regsub -all {\n\+} $text " " text
@@ -243,9 +250,7 @@ proc actank::bench::merge_parallel {text} {
         set k [string tolower [lindex $w 0]]
         if {$k in {.subckt .ends}} {
             foreach key $order {
-                set l [dict get $first $key]
-                if {[dict get $cnt $key] > 1} { append l " m=[dict get $cnt $key]" }
-                append out $l\n
+                append out [merged_line [dict get $first $key] [dict get $cnt $key]]\n
             }
             set cnt [dict create]; set first [dict create]; set order {}
         } elseif {[string match x* $k] && [llength [lsearch -all -inline -glob $w sky130_fd_pr__*]] == 1 \
@@ -257,11 +262,27 @@ proc actank::bench::merge_parallel {text} {
         append out $line\n
     }
     foreach key $order {
-        set l [dict get $first $key]
-        if {[dict get $cnt $key] > 1} { append l " m=[dict get $cnt $key]" }
-        append out $l\n
+        append out [merged_line [dict get $first $key] [dict get $cnt $key]]\n
     }
     return [string range $out 0 end-1]
+}
+
+proc actank::bench::merged_line {line n} {
+    if {$n <= 1} { return $line }
+    set w [regexp -all -inline {\S+} $line]
+    if {![regexp -nocase {sky130_fd_pr__\S*fet} $line]} { return "$line m=$n" }
+    set nf 1
+    foreach t $w { if {[regexp -nocase {^nf=(\S+)$} $t -> v]} { set nf $v } }
+    set o {}; set hasnf 0
+    foreach t $w {
+        if {[regexp -nocase {^(w|ad|as|pd|ps)=(\S+)$} $t -> k v]} {
+            lappend o "$k=[expr {[actank::num $v]*$n}]"
+        } elseif {[regexp -nocase {^nf=} $t]} {
+            lappend o "nf=[expr {$nf*$n}]"; set hasnf 1
+        } else { lappend o $t }
+    }
+    if {!$hasnf} { lappend o "nf=$n" }
+    return [join $o " "]
 }
 
 # the design dict for VIEW (schematic | extracted): sets d's `view`; the extracted view needs the
@@ -305,7 +326,7 @@ proc actank::bench::deck_head {d corner sch outdir what} {
     # view extracted (view_design): the same bench on the extracted tile
     if {[dict exists $d view] && [dict get $d view] eq "extracted"} {
         # parallel fingers merged (m=N) except at mismatch corners, where each finger has its own draw
-        set merge [expr {![string match *_mm $corner] && $corner ne "mc"}]
+        set merge 1
         set deck "* view extracted: [dict get $d simnet] (parallel fingers merged: $merge)\n[view_swap $deck [dict get $d simnet] actank_tile_rc $merge]\n"
     }
     return $deck
@@ -736,6 +757,7 @@ proc actank::bench::mc {d nseeds form {tag sch} {view schematic}} {
     variable mc_seeds
     set d [view_design $d $view]
     set seeds [lrange $mc_seeds 0 [expr {$nseeds-1}]]
+    set form [expr {$form eq "short" ? "mc" : $form}]
     set cmax [expr {(1 << [dict get $d bits]) - 1}]
     # both VTUNE ends at both end codes: the range extremes whatever the KVCO sign (it is negative here:
     # the former 4 points {0 0.9} {0 1.8} {7 0} {7 0.9} missed f_max at {0 0} and f_min at {7 1.8})

@@ -523,26 +523,8 @@ proc actank::tile::sim_bench {d outdir simnet {corner tt} {tstop 30e-9}} {
     set ds [file join $outdir sch]; set de [file join $outdir ext]
     file delete -force $ds $de
     set dks [actank::bench::tran_deck $d $corner $form $ds]
-    set dke [actank::bench::tran_deck $d $corner $form $de]
-    set t [readfile $dke]
-    set sim [readfile $simnet]
-    regsub -all {\n\.end\s*\n} "\n$sim\n" "\n" sim
-    set n 0; set o {}
-    foreach line [split $t \n] {
-        if {[regexp -nocase {^xtile\s} $line]} {
-            set w [regexp -all -inline {\S+} $line]
-            if {[lindex $w end] ne "tile"} { error "sim bench: tile instance is not of subckt 'tile': $line" }
-            append o "* extracted tile ($simnet)\n$sim\n[join [lreplace $w end end actank_tile_rc] { }]\n"
-            incr n; continue
-        }
-        if {[string match -nocase .save* $line]} continue
-        append o $line\n
-    }
-    if {$n != 1} { error "sim bench: found $n tile instances in the bench deck" }
-    writefile $dke $o
-    set nodes [actank::bench::write_devices $dke]
-    regsub {\n\.control\n} $o "\n.save vdd#branch [join [lmap x $nodes {format v(%s) $x}] { }]\n.control\n" o
-    writefile $dke $o
+    # the extracted view: lib/actank/bench.tcl view_swap (via view_design / deck_head), one copy
+    set dke [actank::bench::tran_deck [actank::bench::view_design [dict replace $d simnet $simnet] extracted] $corner $form $de]
     set rr [actank::bench::run_many [list $dks $dke] 2]
     set res [dict create]
     foreach {k dk} [list sch $dks ext $dke] {
