@@ -50,7 +50,10 @@ Inside an interactive Magic or xschem session: `source lib/actank/actank.tcl`, t
 3. **Banks** — compile a binary-weighted bank from a hand-drawn leaf pair cell (one unit per tank
    side: MIM `cap_mim_m3_1` + multi-finger `nfet_01v8` switch under the plate + `xhigh_po` bias
    resistors; cm = MIM to a switch to VSS, dm = MIM–switch–MIM between the sides, invisible in common
-   mode). Bit b uses 2^b leaf cells.
+   mode). Bit b uses 2^b leaf cells. Each bit's switch gates are fed through an xhigh_po divider
+   (B −R1− gates −16·R1− VSS, `--gate-div`, 0 = none): ON gates sit at 1.694 V, so the gate–drain
+   voltage stays below VDD while the ON drain ripples about VSS (docs/hand-analysis.md §7a); a B pin
+   draws 4–22 µA per bit at 1.8 V.
 
        ./actank bank --kind cm --bits 3 --unit 5x5 --out build/bank/cm3       # C_CM bank (side to VSS)
        ./actank bank --kind dm --bits 3 --unit 3.6x3.6 --out build/bank/dm3   # C_DM bank (bridge P-N)
@@ -79,9 +82,17 @@ Inside an interactive Magic or xschem session: `source lib/actank/actank.tcl`, t
    every size and bias. `make bench` runs the short schematic benches and then `./actank check`:
    start-up transient at tt/ss/ff (mid code: frequency, current, swing, device and output voltages,
    start-up time), tuning (8 codes × VTUNE 0/0.9/1.8 V: f_centre, tuning range, KVCO, monotonicity,
-   overlap) and a 5-seed fixed-seed mismatch run (`tt_mm`). `make bench-full` runs the full forms
-   (200 ns transients, 7 VTUNE points, 20 seeds). Limits come from `spec/spec.tsv`, measures go to
-   `build/measures/`.
+   overlap) and a 5-seed fixed-seed mismatch run (`tt_mm`, transient at a 4 ps step plus 6 tuning
+   points per seed). `make bench-full` runs the full forms (200 ns transients, 7 VTUNE points, 20
+   seeds). `make bench-ext` (`bench-ext-full`) runs the same benches on the extracted tile (view
+   `extracted`: `actank::bench::view_swap` puts `actank_tile_rc` in place of the tile instance; the
+   fingers Magic extracts one by one are merged into multi-finger devices, also at mismatch corners,
+   since the kit's mismatch term scales as 1/sqrt(l·w·mult)) plus the extended corners (sf, fs, tt at
+   −40/125 °C, VDD 1.62/1.98 V, both views), which are reported as `ext:<name>` rows and never gate.
+   `bench/run_bench.tcl --view --stages` runs parts. Limits come from `spec/spec.tsv`, measures go to
+   `build/measures/`; `./actank check` prints one table per view (schematic, extracted, layout) with
+   the limit, the brief's figure, the worst value, its margin and where, then the extended corners.
+   `make test` runs tt/ss/ff and the 20 fixed seeds in both views.
 5. **The tile** — `./actank vco --design designs/vco5g.tcl --out build/vco` (`make vco`) builds the
    transformer, both banks, the core (laid out at build time from the LVS netlist of core.sch and the
    design file: mirrored pairs about the axis, met3 channel tracks, met4 spines) and the fixed caps of
@@ -144,10 +155,13 @@ put them in a copy of `designs/vco5g.tcl` and build the banks with `./actank ban
 
 ## Status
 Working and checked by `make test`: sizing, hand analysis and spec table; the transformer model and
-layout (DRC 0, LVS, symmetry); the bank compiler (3/4/6 bits DRC 0, LVS, extraction, ratio); the core
-and tile schematics with tt/ss/ff transient, tuning and 5-seed mismatch benches; the whole tile layout
-(drc(full) 0, LVS match, area ≈ 0.11 mm²) with the tank wiring model; the tile-level tank AC bench
-(f_ratio, schematic and extracted); density fill; the phase-noise bench; the datasheet generator.
-The extracted tile now runs ≈ 4 % below the schematic (tt: 5.05 vs 4.84 GHz at the mid code, `make
-vco-sim`). Open: the extracted-view benches over corners and mismatch in CI, 20 seeds in CI, and the
-bank switches' ON-state gate–drain voltage (≈ 1.83 V, above the 1.8 V row). See the issues.
+layout (DRC 0, LVS, symmetry); the bank compiler (3/4/6 bits DRC 0, LVS, extraction, ratio, gate
+divider); the core and tile schematics; the whole tile layout (drc(full) 0 also after a reload from
+its .mag files, LVS match, area ≈ 0.11 mm²) with the tank wiring model and density fill; the
+transient, tuning and tank-AC benches at tt/ss/ff and 20 fixed mismatch seeds on the schematic and on
+the extracted tile, the extended corners (reported), the phase-noise bench and the datasheet. Every
+gating row of spec/spec.tsv passes in both views (see docs/datasheet.md). Known limits: the tile
+extraction is C-only (Magic's extresist does nothing useful on the flattened tile; the core alone is
+extracted R+C); at 125 °C the extracted swing drops below 0.9 V and at VDD 1.98 V v_dev_max is
+1.98 V (extended rows, reported); the planted "C_CM = C_DM units" fault fails the ratio row at code
+7 by a small margin only. See the issues.
