@@ -561,7 +561,8 @@ proc actank::bench::tran_ext {d form {tag sch} {view schematic} {names ""}} {
         lassign [dict get $ext_corners $n] corner o
         list ext_$n $corner $o ext:$n
     }]
-    set r [tran_runs $d $runs $form $tag $view]
+    # the extended corners are reported, never gating: the short form runs them at a 4 ps step (mc)
+    set r [tran_runs $d $runs [expr {$form eq "short" ? "mc" : $form}] $tag $view]
     set res [dict create]
     dict for {k m} $r { dict set res [string range $k 4 end] $m }
     return $res
@@ -622,6 +623,7 @@ proc actank::bench::table {res} {
 namespace eval actank::bench {
     variable tune_forms [dict create \
         short {vts {0 0.9 1.8} tstop 6e-9 tstep 3e-12 win 0.4 chunk 12} \
+        mc    {vts {0 0.9 1.8} tstop 6e-9 tstep 4e-12 win 0.4 chunk 12} \
         full  {vts {0 0.3 0.6 0.9 1.2 1.5 1.8} tstop 12e-9 tstep 2e-12 win 0.4 chunk 14} ]
 }
 
@@ -772,7 +774,8 @@ proc actank::bench::mc {d nseeds form {tag sch} {view schematic}} {
     set runs [lmap s $seeds {list tt_mm [dict create seed $s] mc_${tag}_s$s}]
     # tune_points runs its own batch; start the transients first so both share the slots
     set rr [run_many $decks]
-    set tp [tune_points $d $runs $points short]
+    # (short form: tuning points at a 4 ps step too, tune form mc)
+    set tp [tune_points $d $runs $points [expr {$form eq "mc" ? "mc" : "short"}]]
     set res [dict create]
     foreach s $seeds dk $decks {
         lassign [dict get $rr $dk] rc log secs
