@@ -78,6 +78,27 @@ proportion, so the ratio holds per code to first order; the row is checked per c
   DM 4.1) follow the corrected split; the tile sizes them ≈ 10 % larger for margin and the tuning
   bench measures the result. The row stays at 10 %.
 
+### 5b. Layout capacitance on the tank and re-centring (issue 5)
+Measured with `make vco` / `make vco-sim` (tt, mid code, 30 ns) and `make tank` on the first full tile:
+the C-extracted tile ran 12.7 % below the schematic (4.30 vs 4.93 GHz). Removing every extracted C
+from the netlist brought it back to 4.91 GHz; removing only the C on OUTP/OUTN gave 4.79 GHz, keeping
+only that C 4.50 GHz: the tank wiring, not the devices, made the gap. The core's router had put OUTP
+and OUTN on adjacent 1.2 µm met4 spines (0.6 µm apart, 247 µm long, both sides) and full-width met3
+tracks in four channels: 114 fF OUTP–OUTN (counted twice in differential mode) plus 174 fF to VSS.
+Changes (lib/actank/core_layout.tcl): channel tracks of two-sided nets reach only the spine on the
+side of their pins; OUTP first and OUTN last in a channel; spine order VDD OUTP VSS OUTN; tank spines
+3 µm wide (series R of the bank path through the core: ≈ 3.9 Ω per spine, two in parallel) with 5 µm
+clearance. Result: OUTP–OUTN 28 fF, ≈ 245 fF per side in all to named nets.
+That capacitance is part of the drawn tank, so the schematic carries it as a layout-derived model,
+as it carries the transformer's: `actank::tile::wiring_model` sums the extracted C between OUTP/OUTN
+and the nets tile.sch names (build/vco/actank_wiring.spice, instance `xwire` in tile.sch, no LVS
+counterpart). The fixed tank caps were then re-centred with the tank-AC bench (tt, schematic): wcm
+19.95 → 16 µm, wbr 11.1 → 10.1 µm (f_CM tracks wcm alone; the bridge sets f_DM). Measured after
+(`make vco-sim`, tt): schematic 5.05 GHz, extracted 4.84 GHz (−4.1 %: the C to internal nodes, e.g.
+the bank bottom plates, stays in the extracted view only); f_centre 5.10 (schematic) and 4.88 GHz
+(extracted), both inside 4.75–5.25 GHz. Open: the tile extraction is C-only (Magic's extresist does
+not resolve the flattened tile), so the spines' series R is in neither view.
+
 ## 6. Varactor and KVCO
 Inversion-mode MOS varactor (I-MOS) per side: sky130_fd_pr__pfet_01v8 W = 80 (8 fingers of 10), L = 0.5
 (design wv/lv/vm), gate on OUTP/OUTN, source+drain on VTUNE, n-well on VDD (no accumulation region, so
