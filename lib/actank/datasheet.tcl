@@ -126,8 +126,11 @@ proc actank::ds::generate {mdir out plotdir} {
     if {[llength $pnt]} { lappend jobs "pn:[file join $plotdir pn.png]:[join $pnt ,]"; lappend pics "Phase noise vs offset" pn.png }
     set raw [lsort [glob -nocomplain -directory $mdir startup_*tt*.raw]]
     # the transient bench keeps its waveform beside its deck (build/bench/<tag>_tt/tran.raw)
-    set braw [file join [file dirname $mdir] bench sch_tt tran.raw]
-    if {![llength $raw] && [file exists $braw]} { set raw [list $braw] }
+    # (tag sch: make bench; tag test: make test's test_core)
+    foreach t {sch_tt test_tt} {
+        set braw [file join [file dirname $mdir] bench $t tran.raw]
+        if {![llength $raw] && [file exists $braw]} { set raw [list $braw] }
+    }
     if {[llength $raw]} { lappend jobs "startup:[file join $plotdir startup.png]:[lindex $raw 0]"; lappend pics "Start-up waveform ([file tail [lindex $raw 0]])" startup.png }
     if {[dict size $mc]} { lappend jobs "hist:[file join $plotdir mc.png]:[file join $plotdir mc.tsv]"; lappend pics "Mismatch histograms (fixed seeds)" mc.png }
     if {[llength $jobs]} {
