@@ -46,7 +46,8 @@ proc actank::cli::cmd_vco {argv} {
         set s [actank::tile::sim_bench $d [file join $out sim] [dict get $r rc_netlist] tt [dict get $o tstop]]
         puts [actank::tile::sim_table $s]
         if {$mf ne "none"} {
-            set mx [file join [file dirname $mf] tran_ext_tt.meas]
+            # (its own name: tran_ext_tt.meas is the extracted bench's 50 ns run)
+            set mx [file join [file dirname $mf] tran_vcosim_tt.meas]
             actank::meas_write $mx extracted tt 0 [actank::bench::tran_values [dict get $s ext]]
             puts "wrote $mx"
         }
