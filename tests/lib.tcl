@@ -27,3 +27,16 @@ proc cli {args} {
     }
     list $rc $out
 }
+# check_mc_seed PREFIX SEED M ROWS: one mismatch seed's measures M held against spec/spec.tsv
+# (every transient row, f_centre, tuning_range); one check line per row, named PREFIXseedS_row.
+proc check_mc_seed {prefix s m rows} {
+    foreach j [actank::bench::judge $m $rows] {
+        lassign $j k v ok margin
+        uplevel 1 [list check "${prefix}seed${s}_$k" [list if $ok {expr 1} else [list error "$v fails spec/spec.tsv (margin $margin)"]]]
+    }
+    foreach k {f_centre tuning_range} {
+        set v [dict get $m $k]
+        lassign [actank::spec_judge $rows $k $v] ok margin
+        uplevel 1 [list check "${prefix}seed${s}_$k" [list if $ok {expr 1} else [list error "$v fails spec/spec.tsv (margin $margin)"]]]
+    }
+}

@@ -88,14 +88,7 @@ if {[catch { actank::bench::mc $D $N short ext extracted } mc]} {
     dict for {s m} $mc {
         check "ext_seed${s}_oscillates" { expr {[dict get $m vdiff_pk] > 0.3 && [dict get $m t_start] ne "inf" &&
             [file exists [file join $::T(root) build measures mc_ext_s$s.meas]]} }
-        foreach j [actank::bench::judge $m $rows] {
-            lassign $j k v ok margin
-            check "ext_seed${s}_$k" { if {!$ok} { error "$v fails spec/spec.tsv (margin $margin)" }; expr 1 }
-        }
-        foreach k {f_centre tuning_range} {
-            lassign [actank::spec_judge $rows $k [dict get $m $k]] ok margin
-            check "ext_seed${s}_$k" { if {!$ok} { error "[dict get $m $k] fails spec/spec.tsv (margin $margin)" }; expr 1 }
-        }
+        check_mc_seed ext_ $s $m $rows
     }
     set sp [actank::bench::mc_spread $mc]
     check ext_mc_mismatch_active { expr {[lindex [dict get $sp f_osc] 1] > 0 && [lindex [dict get $sp i_supply] 1] > 0} }
